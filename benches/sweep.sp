@@ -1,0 +1,66 @@
+leiden-iq control voltage over a frequency sweep
+
+* OPTIONS
+.option num_threads=1 reltol=1e-4 method=gear
+
+* PARAMETERS
+* five IF steps across the range, the first held 100 us to lock, the others 50 us each
+.param fa={0.8e6*(1+range)} fstep={0.1e6*(1+range)}
+.param f0={fa} f1={fa+fstep} f2={fa+2*fstep} f3={fa+3*fstep} f4={fa+4*fstep}
+.param t1=100u t2=150u t3=200u t4=250u t_stop=300u
+.param p1={2*pi*f0*t1} p2={p1+2*pi*f1*(t2-t1)} p3={p2+2*pi*f2*(t3-t2)} p4={p3+2*pi*f3*(t4-t3)}
+.param t_pd=2u t_hold=12u
+
+* FORCE
+Vdd vdd 0 {vdd}
+Vdig vdig 0 {vdd}
+Vref vref 0 {vdd}
+Iref vref ibias 1u
+Rref vref ibias 100meg
+
+* phase-continuous stepped sine, 10 kOhm and 1 pF on each pin
+Bsp sp 0 v = {vin/2}*sin(time < t1 ? 2*pi*f0*time : time < t2 ? p1+2*pi*f1*(time-t1) : time < t3 ? p2+2*pi*f2*(time-t2) : time < t4 ? p3+2*pi*f3*(time-t3) : p4+2*pi*f4*(time-t4))
+Esn sn 0 sp 0 -1
+Rsp sp in_p 10k
+Rsn sn in_n 10k
+Csp in_p 0 1p
+Csn in_n 0 1p
+
+* digital pins through kit inverters on their own supply
+Vpdb pdb 0 pwl(0 0 {t_pd} 0 {t_pd+1n} {vdd})
+Vholdb holdb 0 pwl(0 0 {t_hold} 0 {t_hold+1n} {vdd})
+Vrangeb rangeb 0 {(1-range)*vdd}
+Xipd pdb 0 0 vdig vdig pd sky130_fd_sc_hd__inv_1
+Xihold holdb 0 0 vdig vdig hold sky130_fd_sc_hd__inv_1
+Xirange rangeb 0 0 vdig vdig rng sky130_fd_sc_hd__inv_1
+
+* loads
+Cip i_p 0 1p
+Cin i_n 0 1p
+Cqp q_p 0 1p
+Cqn q_n 0 1p
+
+* DUT
+.include $ROOT/circuit/leiden_iq.spice
+Xdut in_p in_n i_p i_n q_p q_n ibias pd hold rng vdd 0 leiden_iq
+
+* MEASURE
+* vctrl averaged over the last 10 us of each step
+.save v(xdut.vctrl)
+.tran 10n {t_stop} 0 10n
+.meas tran vc0 avg v(xdut.vctrl) from={t1-10u} to={t1}
+.meas tran vc1 avg v(xdut.vctrl) from={t2-10u} to={t2}
+.meas tran vc2 avg v(xdut.vctrl) from={t3-10u} to={t3}
+.meas tran vc3 avg v(xdut.vctrl) from={t4-10u} to={t4}
+.meas tran vc4 avg v(xdut.vctrl) from={t_stop-10u} to={t_stop}
+.control
+run
+let steps = 1000*vector(4)
+let steps[0] = 1000*(vc1-vc0)
+let steps[1] = 1000*(vc2-vc1)
+let steps[2] = 1000*(vc3-vc2)
+let steps[3] = 1000*(vc4-vc3)
+let smin = vecmin(steps)
+echo "vctrl_step_min_mv = $&smin"
+.endc
+.end

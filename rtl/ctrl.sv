@@ -1,0 +1,64 @@
+// Power-up and range sequencer of the quadrature generator.
+`timescale 1ns/1ps
+
+module ctrl #(
+    parameter int HOLD_CYCLES  = 160,  // 10 us at 16 MHz
+    parameter int READY_CYCLES = 1600  // 100 us at 16 MHz
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic en,
+    input  logic range_sel,
+    output logic pd,
+    output logic hold,
+    output logic range,
+    output logic ready
+);
+
+    localparam int WIDTH = $clog2(READY_CYCLES + 1);
+
+    logic             running;  // en was high at the last edge
+    logic [WIDTH-1:0] count;    // edges since enable or the last range change
+    logic [WIDTH-1:0] count_next;
+    logic             restart;
+    logic             hold_q;
+    logic             ready_q;
+
+    // COUNT
+    assign restart    = !running || range_sel != range;
+    assign count_next = restart ? '0
+                      : count == READY_CYCLES ? count
+                      : count + 1'b1;
+
+    // STATE
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            running <= 1'b0;
+            count   <= '0;
+            hold_q  <= 1'b1;
+            ready_q <= 1'b0;
+            range   <= 1'b0;
+        end else begin
+            range <= range_sel;
+            if (!en) begin
+                running <= 1'b0;
+                count   <= '0;
+                hold_q  <= 1'b1;
+                ready_q <= 1'b0;
+            end else begin
+                running <= 1'b1;
+                count   <= count_next;
+                if (count_next == HOLD_CYCLES) hold_q <= 1'b0;
+                ready_q <= count_next == READY_CYCLES;
+            end
+        end
+    end
+
+    // OUTPUTS
+    // Gating with en and range_sel drops ready, and raises pd and hold, in the cycle in which
+    // the input changes. Both inputs come from flops of the radio controller, so no glitch results.
+    assign pd    = !(en && running);
+    assign hold  = !en || hold_q;
+    assign ready = en && ready_q && range_sel == range;
+
+endmodule
