@@ -2,7 +2,7 @@ SHELL   := /bin/bash
 CONFIG  := signoff/leiden_iq.toml
 BENCH   ?= irr
 CORNER  ?= tt
-AT      ?= range=1,fin=2e6,vin=0.05
+AT      ?= range=1 fin=2e6 vin=0.05
 PYTHON  ?= python3
 
 .PHONY: all rtl sim test pytest signoff plots clean
@@ -18,7 +18,7 @@ build/ctrl.vvp: rtl/ctrl.sv
 
 # ONE BENCH AT ONE CORNER
 sim: rtl
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --at $(AT)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(foreach a,$(AT),--at $(a))
 
 # WHOLE TEST
 test: rtl pytest signoff

@@ -8,7 +8,7 @@ leiden-iq control voltage over a frequency sweep
 .param fa={0.8e6*(1+range)} fstep={0.1e6*(1+range)}
 .param f0={fa} f1={fa+fstep} f2={fa+2*fstep} f3={fa+3*fstep} f4={fa+4*fstep}
 .param t1=100u t2=150u t3=200u t4=250u t_stop=300u
-.param p1={2*pi*f0*t1} p2={p1+2*pi*f1*(t2-t1)} p3={p2+2*pi*f2*(t3-t2)} p4={p3+2*pi*f3*(t4-t3)}
+.param p1={6.283185307179586*f0*t1} p2={p1+6.283185307179586*f1*(t2-t1)} p3={p2+6.283185307179586*f2*(t3-t2)} p4={p3+6.283185307179586*f3*(t4-t3)}
 .param t_pd=2u t_hold=12u
 
 * FORCE
@@ -19,7 +19,7 @@ Iref vref ibias 1u
 Rref vref ibias 100meg
 
 * phase-continuous stepped sine, 10 kOhm and 1 pF on each pin
-Bsp sp 0 v = {vin/2}*sin(time < t1 ? 2*pi*f0*time : time < t2 ? p1+2*pi*f1*(time-t1) : time < t3 ? p2+2*pi*f2*(time-t2) : time < t4 ? p3+2*pi*f3*(time-t3) : p4+2*pi*f4*(time-t4))
+Bsp sp 0 v = {vin/2}*sin(time < t1 ? 6.283185307179586*f0*time : time < t2 ? p1+6.283185307179586*f1*(time-t1) : time < t3 ? p2+6.283185307179586*f2*(time-t2) : time < t4 ? p3+6.283185307179586*f3*(time-t3) : p4+6.283185307179586*f4*(time-t4))
 Esn sn 0 sp 0 -1
 Rsp sp in_p 10k
 Rsn sn in_n 10k

@@ -6,16 +6,17 @@ from measure.sine import cycle_amplitudes, fit_sine, quadrature_error, time_mean
 from measure.wrdata import RecordError, environment_value, read_record, report, signoff_path
 
 # COLUMNS
+# The bench writes the DUT's inner nodes and the supply current as let vectors, idd being -i(vdd).
 COLUMNS = {
     "time": ("time",),
     "i_p": ("v(i_p)",),
     "i_n": ("v(i_n)",),
     "q_p": ("v(q_p)",),
     "q_n": ("v(q_n)",),
-    "vctrl": ("v(vctrl)", "v(xdut.vctrl)"),
-    "na_p": ("v(na_p)", "v(xdut.na_p)"),
-    "na_n": ("v(na_n)", "v(xdut.na_n)"),
-    "idd": ("i(vdd)",),
+    "vctrl": ("vctrl", "v(xdut.vctrl)"),
+    "na_p": ("na_p", "v(xdut.xrccr.na_p)"),
+    "na_n": ("na_n", "v(xdut.xrccr.na_n)"),
+    "idd": ("idd", ("i(vdd)", -1)),
 }
 
 RECORD_END = 150e-6  # stop time of the irr bench
@@ -46,7 +47,7 @@ def measure():
         raise RecordError(f"record ends at {t[-1] * 1e6:.6g} us, before {RECORD_END * 1e6:.6g} us")
     cycles = math.floor(WINDOW * fin * (1 + 1e-9))
     start = t[-1] - cycles / fin
-    if t[0] > t[-1] - WINDOW:
+    if t[0] > start:
         raise RecordError(f"record spans {(t[-1] - t[0]) * 1e6:.6g} us, shorter than the window")
     stop = t[-1]
 
@@ -70,7 +71,7 @@ def measure():
                           f"{second.irr_db:.3f} dB), not settled")
 
     # SUPPLY AND CONTROL
-    idd = time_mean(*cut(-record["idd"]))
+    idd = time_mean(*cut(record["idd"]))
     vctrl = time_mean(*cut(record["vctrl"]))
     ripple = fit_sine(*cut(record["vctrl"]), 2 * fin).amplitude
     input_amplitude = fit_sine(*cut(record["na_p"] - record["na_n"]), fin).amplitude

@@ -13,16 +13,17 @@ COLUMNS = {
     "ready": ("v(ready)",),
 }
 
-PARAMETERS = ("t_enable", "t_change", "t_stop", "f_start", "f_end")
+PARAMETERS = ("t_enable", "t_change1", "t_change2", "t_stop", "f_start", "f_mid")
 LIMIT_DB = 0.2
 MIN_READY_SWING = 0.5  # V, below this ready never switched
 
 
-def rising_edge(t, v, threshold, after):
-    later = np.flatnonzero((t[1:] > after) & (v[:-1] < threshold) & (v[1:] >= threshold))
-    if later.size == 0:
-        raise RecordError(f"ready does not rise after {after * 1e6:.6g} us")
-    k = later[0]
+def rising_edge(t, v, threshold, after, before):
+    crossings = np.flatnonzero((t[1:] > after) & (t[:-1] < before)
+                               & (v[:-1] < threshold) & (v[1:] >= threshold))
+    if crossings.size == 0:
+        raise RecordError(f"ready does not rise between {after * 1e6:.6g} us and {before * 1e6:.6g} us")
+    k = crossings[0]
     return t[k] + (threshold - v[k]) / (v[k + 1] - v[k]) * (t[k + 1] - t[k])
 
 
@@ -30,40 +31,56 @@ def measure():
     parameters = read_parameters(signoff_path("settle.par"), PARAMETERS)
     record = read_record(signoff_path("settle.dat"), COLUMNS)
     t = record["time"]
-    t_enable, t_change, t_stop = (parameters[name] for name in ("t_enable", "t_change", "t_stop"))
-    f_start, f_end = parameters["f_start"], parameters["f_end"]
+    t_enable, t_change1, t_change2, t_stop = (
+        parameters[name] for name in ("t_enable", "t_change1", "t_change2", "t_stop"))
+    f_start, f_mid = parameters["f_start"], parameters["f_mid"]
 
     # CHECKS
-    if not t[0] <= t_enable < t_change < t_stop:
+    if not t[0] <= t_enable < t_change1 < t_change2 < t_stop:
         raise RecordError(f"times out of order: record from {t[0]:g} s, t_enable {t_enable:g} s, "
-                          f"t_change {t_change:g} s, t_stop {t_stop:g} s")
+                          f"t_change1 {t_change1:g} s, t_change2 {t_change2:g} s, "
+                          f"t_stop {t_stop:g} s")
     if t[-1] < t_stop * (1 - 1e-6):
         raise RecordError(f"record ends at {t[-1] * 1e6:.6g} us, before t_stop {t_stop * 1e6:.6g} us")
-    if f_start <= 0 or f_end <= 0:
-        raise RecordError("f_start and f_end must be positive")
+    if f_start <= 0 or f_mid <= 0:
+        raise RecordError("f_start and f_mid must be positive")
 
     i = record["i_p"] - record["i_n"]
     q = record["q_p"] - record["q_n"]
-
-    # SETTLING
-    enable = settle_time(t, i, q, f_start, t_enable, LIMIT_DB, t_stop=t_change)
-    change = settle_time(t, i, q, f_end, t_change, LIMIT_DB)
-
-    # READY EDGE
-    # ready comes from a dac_bridge at the supply, so half the record's own maximum is its threshold.
     ready = record["ready"]
     if np.ptp(ready) < MIN_READY_SWING:
         raise RecordError(f"ready swings only {np.ptp(ready):.3g} V")
-    edge = rising_edge(t, ready, np.max(ready) / 2, t_change)
-    centres, errors = amplitude_error_db(t, i, q, f_end, t_change)
-    if not centres[0] <= edge <= centres[-1]:
-        raise RecordError(f"ready rises at {edge * 1e6:.6g} us, outside the measured cycles")
-    ready_error = float(np.interp(edge, centres, errors))
+
+    # SEGMENTS
+    # The first change moves the IF from a top edge to the bottom edge of the other range (down),
+    # the second moves it back to the top edge it started from (up).
+    segments = {
+        "enable": (t_enable, t_change1, f_start),
+        "down": (t_change1, t_change2, f_mid),
+        "up": (t_change2, t_stop, f_start),
+    }
+    settling = {}
+    ready_errors = []
+    for name, (begin, end, freq) in segments.items():
+        try:
+            settling[name] = settle_time(t, i, q, freq, begin, LIMIT_DB, t_stop=end)
+        except ValueError as error:
+            raise RecordError(f"{name} segment: {error}") from None
+
+        # ready comes from a dac_bridge at the supply, so half the record's maximum is its threshold
+        edge = rising_edge(t, ready, np.max(ready) / 2, begin, end)
+        centres, errors = amplitude_error_db(t, i, q, freq, begin, end)
+        if not centres[0] <= edge <= centres[-1]:
+            raise RecordError(f"ready rises at {edge * 1e6:.6g} us, outside the measured cycles "
+                              f"of the {name} segment")
+        ready_errors.append(float(np.interp(edge, centres, errors)))
 
     return {
-        "enable_us": 1e6 * enable,
-        "range_us": 1e6 * change,
-        "ready_error_db": ready_error,
+        "enable_us": 1e6 * settling["enable"],
+        "range_us": 1e6 * max(settling["down"], settling["up"]),
+        "range_down_us": 1e6 * settling["down"],
+        "range_up_us": 1e6 * settling["up"],
+        "ready_error_db": max(ready_errors),
     }
 
 

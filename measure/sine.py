@@ -203,7 +203,7 @@ def settle_time(t, i, q, freq_of_t, t_start, limit_db=0.2, t_stop=None):
         return 0.0
     last = outside[-1]
     if last == errors.size - 1:
-        raise ValueError(f"amplitude error {errors[-1]:.3g} dB at the end of the trace, never settled")
+        raise ValueError(f"amplitude error {errors[-1]:.3g} dB in the last cycle, never settled")
     before, after = errors[last], errors[last + 1]
     if math.isfinite(before):
         fraction = (before - limit_db) / (before - after)

@@ -16,6 +16,8 @@ module ctrl #(
 );
 
     localparam int WIDTH = $clog2(READY_CYCLES + 1);
+    localparam logic [WIDTH-1:0] HOLD_COUNT  = WIDTH'(HOLD_CYCLES);
+    localparam logic [WIDTH-1:0] READY_COUNT = WIDTH'(READY_CYCLES);
 
     logic             running;  // en was high at the last edge
     logic [WIDTH-1:0] count;    // edges since enable or the last range change
@@ -27,7 +29,7 @@ module ctrl #(
     // COUNT
     assign restart    = !running || range_sel != range;
     assign count_next = restart ? '0
-                      : count == READY_CYCLES ? count
+                      : count == READY_COUNT ? count
                       : count + 1'b1;
 
     // STATE
@@ -48,8 +50,8 @@ module ctrl #(
             end else begin
                 running <= 1'b1;
                 count   <= count_next;
-                if (count_next == HOLD_CYCLES) hold_q <= 1'b0;
-                ready_q <= count_next == READY_CYCLES;
+                if (count_next == HOLD_COUNT) hold_q <= 1'b0;
+                ready_q <= count_next == READY_COUNT;
             end
         end
     end

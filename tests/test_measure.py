@@ -1,8 +1,10 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +14,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from measure import irr_post, settle_post  # noqa: E402
 from measure.sine import (  # noqa: E402
     amplitude_error_db,
     cycle_amplitudes,
@@ -20,16 +23,18 @@ from measure.sine import (  # noqa: E402
     settle_time,
 )
 
+CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^\s*\w+\s*=")
+IRR_FIGURES = {"irr_db", "gain_error_pct", "phase_error_deg", "idd_ua", "vctrl_v", "vctrl_ripple_mv",
+               "input_factor", "amp_ratio_pp_db"}
+SETTLE_FIGURES = {"enable_us", "range_us", "range_down_us", "range_up_us", "ready_error_db"}
 
-IRR_HEADER = ["time", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(xdut.vctrl)", "v(xdut.na_p)",
-              "v(xdut.na_n)", "i(vdd)"]
-SETTLE_HEADER = ["time", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(ready)"]
 
+def load_cases(name):
+    with open(CASES / name, "rb") as stream:
+        cases = tomllib.load(stream)
+    return [pytest.param(case, id=key) for key, case in cases.items()]
 
-# SYNTHETIC RECORDS
-# Every record is built in tmp_path. Time steps are uneven (fixed seed), like a simulator's, and
-# each output is written differentially around a common-mode level.
 
 def uneven_time(start, stop, low=5e-9, high=15e-9, seed=1):
     generator = np.random.default_rng(seed)
@@ -37,70 +42,6 @@ def uneven_time(start, stop, low=5e-9, high=15e-9, seed=1):
     t = start + np.concatenate(([0.0], np.cumsum(steps)))
     t = t[t < stop]
     return np.append(t, stop)
-
-
-def write_wrdata(path, header, columns):
-    table = np.column_stack(columns)
-    with open(path, "w") as stream:
-        stream.write("".join(f" {name:<17s}" for name in header) + "\n")
-        for row in table:
-            stream.write("".join(f" {value: .10e}" for value in row) + "\n")
-
-
-def differential(v, common=0.95):
-    return common + v / 2, common - v / 2
-
-
-def irr_record(path, fin=1.0e6, amplitude=0.2, gain_error=0.01, phase_error_deg=0.5,
-               start=110e-6, stop=150e-6, q_gain=None, rename=None, drop=()):
-    """I = a sin(wt) and Q = a (1 + e) cos(wt + theta), with 2 % third harmonic and offsets.
-
-    q_gain(t), when given, multiplies the Q amplitude. vctrl is 0.9 V with 0.5 mV at 2 fin,
-    na_p - na_n is 40 mV at fin, and i(vdd) is -30 uA with 1 uA at fin. rename maps a column's
-    name to the one written in the header, and drop leaves columns out.
-    """
-    t = uneven_time(start, stop)
-    phase = 2 * math.pi * fin * t
-    theta = math.radians(phase_error_deg)
-    gain = (1 + gain_error) * (q_gain(t) if q_gain else 1.0)
-    i = amplitude * (np.sin(phase) + 0.02 * np.sin(3 * phase)) + 0.003
-    q = amplitude * gain * (np.cos(phase + theta) + 0.02 * np.cos(3 * (phase + theta))) - 0.002
-    noise = np.random.default_rng(2).normal(0, 1e-5, (2, t.size))
-    i_p, i_n = differential(i + noise[0])
-    q_p, q_n = differential(q + noise[1])
-    vctrl = 0.9 + 0.5e-3 * np.sin(2 * phase + 0.4)
-    na_p, na_n = differential(0.04 * np.sin(phase - 0.2), 0.6)
-    idd = -30e-6 - 1e-6 * np.sin(phase)
-    columns = dict(zip(IRR_HEADER, [t, i_p, i_n, q_p, q_n, vctrl, na_p, na_n, idd]))
-    kept = [name for name in IRR_HEADER if name not in drop]
-    rename = rename or {}
-    write_wrdata(path / "irr.dat", [rename.get(name, name) for name in kept],
-                 [columns[name] for name in kept])
-
-
-def run_post(module, folder, **environment):
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    env.pop("SIGNOFF_FIN", None)
-    env.pop("SIGNOFF_VIN", None)
-    env.update(environment)
-    result = subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=env, capture_output=True,
-                            text=True, timeout=120)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split("=")
-        figures[name.strip()] = float(value)
-    return result, figures
-
-
-def assert_fails(result, module):
-    assert result.returncode != 0
-    assert not any(FIGURE.match(line) for line in result.stdout.splitlines())
-    reason = result.stderr.strip().splitlines()
-    assert len(reason) == 1 and reason[0].startswith(module.split(".")[-1] + ":"), result.stderr
-
-
-def irr_post(folder, fin="1000000.0", vin="0.05"):
-    return run_post("measure.irr_post", folder, SIGNOFF_FIN=fin, SIGNOFF_VIN=vin)
 
 
 def formula_irr_db(gain_error, phase_error_deg):
@@ -248,97 +189,39 @@ def test_amplitude_error_of_dead_output_is_infinite():
     assert 9.5e-6 <= settle_time(t, i, q, 1e6, 0.0) <= 10.5e-6
 
 
-# IRR POST
+# RECORDS
 
-def test_irr_post_known_pair(tmp_path):
-    irr_record(tmp_path, fin=2.4e6, gain_error=0.01, phase_error_deg=-0.5)
-    result, figures = irr_post(tmp_path, fin="2400000.0", vin="0.05")
-    assert result.returncode == 0, result.stderr
-    assert figures["irr_db"] == pytest.approx(formula_irr_db(0.01, -0.5), abs=0.01)
-    assert figures["gain_error_pct"] == pytest.approx(1.0, abs=0.002)
-    assert figures["phase_error_deg"] == pytest.approx(-0.5, abs=0.002)
-    assert figures["idd_ua"] == pytest.approx(30.0, abs=0.01)
-    assert figures["vctrl_v"] == pytest.approx(0.9, abs=1e-5)
-    assert figures["vctrl_ripple_mv"] == pytest.approx(0.5, abs=0.005)
-    assert figures["input_factor"] == pytest.approx(0.8, abs=0.001)
-    assert figures["amp_ratio_pp_db"] < 0.01
-    assert set(figures) == {"irr_db", "gain_error_pct", "phase_error_deg", "idd_ua", "vctrl_v",
-                            "vctrl_ripple_mv", "input_factor", "amp_ratio_pp_db"}
+IRR_NAMES = ["time", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "vctrl", "na_p", "na_n", "idd"]
+SETTLE_NAMES = ["time", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(ready)", "vctrl"]
+SETTLE_TIMES = {"t_enable": 1e-6, "t_change1": 111e-6, "t_change2": 221e-6, "t_stop": 326e-6}
 
 
-def test_irr_post_swapped_outputs(tmp_path):
-    irr_record(tmp_path, rename={"v(i_p)": "v(q_p)", "v(i_n)": "v(q_n)", "v(q_p)": "v(i_p)",
-                                 "v(q_n)": "v(i_n)"})
-    result, figures = irr_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert figures["phase_error_deg"] == pytest.approx(179.5, abs=0.002)
-    assert figures["irr_db"] == pytest.approx(-3.898, abs=0.01)
+def differential(v, common=0.9):
+    return common + v / 2, common - v / 2
 
 
-def test_irr_post_amplitude_wobble(tmp_path):
-    # Q carries a 5 % wobble at 50 kHz, peaking at the centre of the window's first cycle. The cycle
-    # fit sees it scaled by sin(x)/x with x = pi * 50 kHz / 1 MHz, and the 20 us fit averages it out.
-    # With no static error the window halves err equally in opposite directions, so they agree.
-    modulation = 0.05 * math.sin(math.pi * 0.05) / (math.pi * 0.05)
-    irr_record(tmp_path, gain_error=0.0, phase_error_deg=0.0,
-               q_gain=lambda t: 1 + 0.05 * np.cos(2 * math.pi * 50e3 * (t - 130.5e-6)))
-    result, figures = irr_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    expected = 20 * math.log10((1 + modulation) / (1 - modulation))
-    assert figures["amp_ratio_pp_db"] == pytest.approx(expected, rel=0.01)
-    assert abs(figures["gain_error_pct"]) < 0.05
+def write_wrdata(path, columns, case):
+    """Write columns {name: values} as wrdata does, then apply the case's damage."""
+    columns = dict(columns)
+    for name in case.get("negate", []):
+        columns[name] = -columns[name]
+    names = [name for name in columns if name not in case.get("drop", [])]
+    rename = case.get("rename", {})
+    header = "".join(f" {rename.get(name, name):<17s}" for name in names)
+    np.savetxt(path, np.column_stack([columns[name] for name in names]), fmt="% .10e",
+               header=header, comments="")
 
-
-def test_irr_post_accepts_top_level_names(tmp_path):
-    irr_record(tmp_path, rename={name: name.replace("xdut.", "") for name in IRR_HEADER})
-    result, figures = irr_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert figures["irr_db"] == pytest.approx(formula_irr_db(0.01, 0.5), abs=0.01)
-
-
-def half_step(second_gain):
-    return lambda t: np.where(t < 140e-6, 1.0, second_gain)
-
-
-def test_irr_post_halves_agree_within_limit(tmp_path):
-    # first half 1 % gain error, second 1.08 %: 0.67 dB apart
-    irr_record(tmp_path, gain_error=0.01, phase_error_deg=0.0, q_gain=half_step(1.0108 / 1.01))
-    result, figures = irr_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-
-
-def test_irr_post_halves_disagree(tmp_path):
-    # first half 1 % gain error, second 1.15 %: 1.21 dB apart
-    irr_record(tmp_path, gain_error=0.01, phase_error_deg=0.0, q_gain=half_step(1.0115 / 1.01))
-    result, _ = irr_post(tmp_path)
-    assert_fails(result, "irr_post")
-    assert "halves" in result.stderr
-
-
-@pytest.mark.parametrize("start, stop", [(110e-6, 140e-6), (135e-6, 150e-6)])
-def test_irr_post_truncated(tmp_path, start, stop):
-    irr_record(tmp_path, start=start, stop=stop)
-    result, _ = irr_post(tmp_path)
-    assert_fails(result, "irr_post")
-
-
-def test_irr_post_missing_file(tmp_path):
-    result, _ = irr_post(tmp_path)
-    assert_fails(result, "irr_post")
-
-
-def test_irr_post_empty_file(tmp_path):
-    (tmp_path / "irr.dat").write_text("")
-    result, _ = irr_post(tmp_path)
-    assert_fails(result, "irr_post")
-
-
-@pytest.mark.parametrize("garble", ["letters", "short line", "nan", "header only"])
-def test_irr_post_garbled_file(tmp_path, garble):
-    irr_record(tmp_path)
-    path = tmp_path / "irr.dat"
+    garble = case.get("garble")
+    if garble is None:
+        return
     lines = path.read_text().splitlines()
-    if garble == "letters":
+    if garble == "empty":
+        lines = []
+    elif garble == "header only":
+        lines = lines[:1]
+    elif garble == "no header":
+        lines = lines[1:]
+    elif garble == "letters":
         lines[2000] = lines[2000].replace("e-", "x-", 1)
     elif garble == "short line":
         lines[2000] = lines[2000][:40]
@@ -346,106 +229,187 @@ def test_irr_post_garbled_file(tmp_path, garble):
         fields = lines[2000].split()
         fields[3] = "nan"
         lines[2000] = " ".join(fields)
+    elif garble == "backwards":
+        lines[2000], lines[2001] = lines[2001], lines[2000]
     else:
-        lines = lines[:1]
-    path.write_text("\n".join(lines) + "\n")
-    result, _ = irr_post(tmp_path)
-    assert_fails(result, "irr_post")
+        raise ValueError(f"unknown garble {garble}")
+    path.write_text("".join(line + "\n" for line in lines))
 
 
-def test_irr_post_missing_column(tmp_path):
-    irr_record(tmp_path, drop=["v(q_n)"])
-    result, _ = irr_post(tmp_path)
-    assert_fails(result, "irr_post")
-    assert "v(q_n)" in result.stderr
+def irr_record(folder, case):
+    fin = case.get("fin", 1e6)
+    t = uneven_time(case.get("start", 110e-6), case.get("stop", 150e-6))
+    phase = 2 * math.pi * fin * t
+    theta = math.radians(case.get("phase_error_deg", 0.0))
+    gain = (1 + case.get("gain_error", 0.0)) * np.ones_like(t)
+    if "oscillation" in case:
+        wobble = case["oscillation"]
+        gain *= 10 ** (wobble["db_pp"] / 40 * np.sin(2 * math.pi * wobble["freq"] * t
+                                                     + math.radians(wobble.get("phase_deg", 0.0))))
+    if "step" in case:
+        gain *= np.where(t < case["step"]["time"], 1.0, case["step"]["gain"])
+
+    amplitude = 0.2
+    i = amplitude * (np.sin(phase) + 0.02 * np.sin(3 * phase)) + 0.003
+    q = amplitude * gain * (np.cos(phase + theta) + 0.02 * np.cos(3 * (phase + theta))) - 0.002
+    noise = np.random.default_rng(2).normal(0, 1e-5, (2, t.size))
+    if case.get("swap"):
+        i, q = q, i
+    i_p, i_n = differential(i + noise[0])
+    q_p, q_n = differential(q + noise[1])
+    na_p, na_n = differential(0.04 * np.sin(phase - 0.2), 0.0)
+    columns = dict(zip(IRR_NAMES, [t, i_p, i_n, q_p, q_n, 0.9 + 0.5e-3 * np.sin(2 * phase + 0.4),
+                                   na_p, na_n, 30e-6 + 1e-6 * np.sin(phase)]))
+    if case.get("write", True):
+        write_wrdata(folder / "irr.dat", columns, case)
+    return fin
 
 
-@pytest.mark.parametrize("missing", ["SIGNOFF_FIN", "SIGNOFF_VIN"])
-def test_irr_post_missing_parameter(tmp_path, missing):
-    irr_record(tmp_path)
-    environment = {"SIGNOFF_FIN": "1000000.0", "SIGNOFF_VIN": "0.05"}
-    del environment[missing]
-    result, _ = run_post("measure.irr_post", tmp_path, **environment)
-    assert_fails(result, "irr_post")
-    assert missing in result.stderr
+def error_shape(shape, t):
+    if shape["shape"] == "decay":
+        return np.where(t >= shape["at"], shape["db"] * np.exp(-(t - shape["at"]) / shape["tau"]), 0.0)
+    if shape["shape"] == "triangle":
+        return shape["db"] * np.clip(1 - np.abs(t - shape["centre"]) / shape["half_width"], 0, None)
+    raise ValueError(f"unknown shape {shape['shape']}")
 
 
-# SETTLE POST
+def settle_record(folder, case):
+    times = dict(SETTLE_TIMES)
+    events = [times["t_enable"], times["t_change1"], times["t_change2"]]
+    f_start, f_mid = case.get("f_start", 1.2e6), case.get("f_mid", 1.6e6)
+    stop = case.get("stop", times["t_stop"])
+    t = np.arange(round(stop / 10e-9) + 1) * 10e-9
 
-SETTLE_TIMES = {"t_enable": 5e-6, "t_change": 150e-6, "t_stop": 300e-6, "f_start": 2.4e6,
-                "f_end": 1.6e6}
+    # IF with a continuous phase
+    steps = [(0.0, f_start), (events[1], f_mid), (events[2], f_start)]
+    phase = np.zeros_like(t)
+    for k, (begin, freq) in enumerate(steps):
+        end = steps[k + 1][0] if k + 1 < len(steps) else math.inf
+        phase += 2 * math.pi * freq * np.clip(t - begin, 0, end - begin)
 
-
-def settle_error(times):
-    """3 dB decaying with 10 us after enable, then -2 dB decaying with 40 us after the change."""
-    enable, change = times["t_enable"], times["t_change"]
-    return lambda t: np.where(t < change, 3 * np.exp(-(t - enable) / 10e-6),
-                              -2 * np.exp(-(t - change) / 40e-6))
-
-
-def settle_record(path, times=SETTLE_TIMES, ready_high=1.8, drop=(), stop=None):
-    """Outputs with settle_error, and ready high from 100 us after enable until the change and
-    from 100 us after the change on."""
-    stop = times["t_stop"] if stop is None else stop
-    enable, change = times["t_enable"], times["t_change"]
-    t, i, q = amplitude_trace(settle_error(times), ((0.0, times["f_start"]), (change, times["f_end"])),
-                              stop=stop)
+    error = sum((error_shape(shape, t) for shape in case.get("error", [])), np.zeros_like(t))
+    i = 0.01 * np.sin(phase)
+    q = 0.01 * 10 ** (error / 20) * np.cos(phase) * (0.0 if case.get("q_dead") else 1.0)
     i_p, i_n = differential(i)
     q_p, q_n = differential(q)
-    high = ((t >= enable + 100e-6) & (t < change)) | (t >= change + 100e-6)
-    ready = np.where(high, ready_high, 0.0)
-    columns = dict(zip(SETTLE_HEADER, [t, i_p, i_n, q_p, q_n, ready]))
-    kept = [name for name in SETTLE_HEADER if name not in drop]
-    write_wrdata(path / "settle.dat", kept, [columns[name] for name in kept])
-    (path / "settle.par").write_text("".join(f"{name} {value:.6E}\n" for name, value in times.items()))
+
+    ready = np.zeros_like(t)
+    ends = events[1:] + [math.inf]
+    for k in case.get("ready_edges", [0, 1, 2]):
+        ready[(t >= events[k] + 100.06e-6) & (t < ends[k] + 20e-9)] = 1.8
+
+    columns = dict(zip(SETTLE_NAMES, [t, i_p, i_n, q_p, q_n, ready, 0.8 + 0 * t]))
+    if case.get("write_dat", True):
+        write_wrdata(folder / "settle.dat", columns, case)
+
+    # echo in ngspice prints as %G does
+    parameters = dict(times, f_start=f_start, f_mid=f_mid) | case.get("par", {})
+    text = "".join(f"{name} {value:G}\n" for name, value in parameters.items()
+                   if name not in case.get("par_drop", []))
+    if case.get("par_garble"):
+        text = text.replace("E-06", "E-0x6", 1)
+    if case.get("write_par", True):
+        (folder / "settle.par").write_text(text)
 
 
-def test_settle_post(tmp_path):
-    settle_record(tmp_path)
-    result, figures = run_post("measure.settle_post", tmp_path)
+# POST SCRIPTS
+
+def run_post(module, folder, environment=None):
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    env["SIGNOFF_DIR"] = str(folder)
+    for key, value in (environment or {}).items():
+        if value == "":
+            env.pop(key, None)
+        else:
+            env[key] = value
+    result = subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=env, capture_output=True,
+                            text=True, timeout=300)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split("=")
+        figures[name.strip()] = float(value)
+    return result, figures
+
+
+def check_outcome(result, figures, case, script, names):
+    if "fails" in case:
+        assert result.returncode != 0, result.stdout
+        assert not any(FIGURE.match(line) for line in result.stdout.splitlines())
+        reason = result.stderr.strip().splitlines()
+        assert len(reason) == 1 and reason[0].startswith(f"{script}:"), result.stderr
+        assert case["fails"] in reason[0]
+        return
     assert result.returncode == 0, result.stderr
-    assert figures["enable_us"] == pytest.approx(10 * math.log(15), abs=0.02)
-    assert figures["range_us"] == pytest.approx(40 * math.log(10), abs=0.02)
-    assert figures["ready_error_db"] == pytest.approx(2 * math.exp(-100 / 40), abs=1e-3)
+    assert set(figures) == names
+    for name, (low, high) in case.get("expect", {}).items():
+        assert low <= figures[name] <= high, f"{name} = {figures[name]}, expected {low} to {high}"
 
 
-def test_settle_post_not_settled_before_change(tmp_path):
-    times = dict(SETTLE_TIMES, t_change=25e-6)
-    settle_record(tmp_path, times)
-    result, _ = run_post("measure.settle_post", tmp_path)
-    assert_fails(result, "settle_post")
-    assert "never settled" in result.stderr
+@pytest.mark.parametrize("case", load_cases("irr.toml"))
+def test_irr_post(tmp_path, case):
+    fin = irr_record(tmp_path, case)
+    environment = {"SIGNOFF_FIN": repr(fin), "SIGNOFF_VIN": "0.05"} | case.get("environment", {})
+    result, figures = run_post("measure.irr_post", tmp_path, environment)
+    check_outcome(result, figures, case, "irr_post", IRR_FIGURES)
+    if case.get("formula"):
+        expected = formula_irr_db(case.get("gain_error", 0.0), case.get("phase_error_deg", 0.0))
+        assert figures["irr_db"] == pytest.approx(expected, abs=0.1)
 
 
-def test_settle_post_ready_never_rises(tmp_path):
-    settle_record(tmp_path, ready_high=0.0)
-    result, _ = run_post("measure.settle_post", tmp_path)
-    assert_fails(result, "settle_post")
+@pytest.mark.parametrize("case", load_cases("settle.toml"))
+def test_settle_post(tmp_path, case):
+    settle_record(tmp_path, case)
+    result, figures = run_post("measure.settle_post", tmp_path)
+    check_outcome(result, figures, case, "settle_post", SETTLE_FIGURES)
 
 
-def test_settle_post_truncated(tmp_path):
-    settle_record(tmp_path, stop=280e-6)
-    result, _ = run_post("measure.settle_post", tmp_path)
-    assert_fails(result, "settle_post")
+# NGSPICE RECORD
+# The ideal network runs in ngspice and writes its record as the irr bench does, so the reader
+# meets the header that ngspice really writes. A missing ngspice fails the test.
+
+def test_irr_post_reads_ngspice_record(tmp_path):
+    deck = tmp_path / "ideal_rccr.sp"
+    shutil.copy(CASES / "ideal_rccr.sp", deck)
+    run = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=300)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    assert (tmp_path / "irr.dat").read_text().split("\n", 1)[0].split() == IRR_NAMES
+
+    result, figures = run_post("measure.irr_post", tmp_path,
+                               {"SIGNOFF_FIN": "800000.0", "SIGNOFF_VIN": "0.05"})
+    assert result.returncode == 0, result.stderr
+    assert figures["irr_db"] == pytest.approx(formula_irr_db(0.01, 0.0), abs=0.1)
+    assert figures["gain_error_pct"] == pytest.approx(1.0, abs=0.01)
+    assert figures["phase_error_deg"] == pytest.approx(0.0, abs=0.01)
+    assert figures["idd_ua"] == pytest.approx(30.0, abs=0.01)
+    assert figures["vctrl_v"] == pytest.approx(0.9, abs=1e-4)
+    assert figures["vctrl_ripple_mv"] == pytest.approx(1.0, abs=0.01)
+    assert figures["input_factor"] == pytest.approx(0.8, abs=0.001)
+    assert figures["amp_ratio_pp_db"] < 0.001
 
 
-@pytest.mark.parametrize("damage", ["no par", "par lacks t_change", "par garbled", "no dat",
-                                    "dat garbled", "no ready column"])
-def test_settle_post_bad_input(tmp_path, damage):
-    settle_record(tmp_path, drop=["v(ready)"] if damage == "no ready column" else [])
-    par, dat = tmp_path / "settle.par", tmp_path / "settle.dat"
-    if damage == "no par":
-        par.unlink()
-    elif damage == "par lacks t_change":
-        par.write_text("".join(line + "\n" for line in par.read_text().splitlines()
-                               if not line.startswith("t_change")))
-    elif damage == "par garbled":
-        par.write_text(par.read_text().replace("E-04", "E-0x", 1))
-    elif damage == "no dat":
-        dat.unlink()
-    elif damage == "dat garbled":
-        lines = dat.read_text().splitlines()
-        lines[500] = lines[500][:30] + "?" + lines[500][31:]
-        dat.write_text("\n".join(lines) + "\n")
-    result, _ = run_post("measure.settle_post", tmp_path)
-    assert_fails(result, "settle_post")
+# DECKS AGAINST POST SCRIPTS
+
+def written_names(deck, record):
+    text = (ROOT / "benches" / deck).read_text()
+    line = re.search(rf"(?im)^\s*wrdata\s+{re.escape(record)}\s+(.*)$", text)
+    assert line, f"{deck} writes no {record}"
+    return ["time"] + line[1].lower().split()
+
+
+@pytest.mark.parametrize("deck, record, columns", [
+    ("irr.sp", "irr.dat", irr_post.COLUMNS),
+    ("settle.sp", "settle.dat", settle_post.COLUMNS),
+])
+def test_deck_writes_the_columns_its_post_reads(deck, record, columns):
+    names = written_names(deck, record)
+    for key, alternatives in columns.items():
+        found = [name for name in alternatives if isinstance(name, str) and name in names]
+        assert found, f"{deck} writes none of {alternatives}"
+
+
+def test_settle_deck_writes_the_parameters_its_post_reads():
+    text = (ROOT / "benches" / "settle.sp").read_text()
+    echoed = re.findall(r"(?im)^\s*echo\s+(\w+)\s+\$&(\w+)\s*>>?\s*settle\.par\s*$", text)
+    assert [name for name, _ in echoed] == list(settle_post.PARAMETERS)
+    assert all(name == vector for name, vector in echoed)

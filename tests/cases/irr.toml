@@ -1,0 +1,134 @@
+# Synthetic records of the irr bench, built by tests/test_measure.py in a temporary folder.
+# I = a sin(wt) and Q = a (1 + gain_error) cos(wt + phase_error), each with 2 % third harmonic,
+# an offset and 10 uV of noise, on an uneven time step from start to stop (110 to 150 us unless
+# given). vctrl is 0.9 V with 0.5 mV at 2 fin, na_p - na_n is 40 mV at fin, and idd is 30 uA.
+# A case either gives each expected figure as [min, max] or names a word of the failure message.
+# SIGNOFF_VIN is 0.05 and SIGNOFF_FIN is fin (1 MHz unless given).
+
+[known_pair]
+fin = 2.4e6
+gain_error = 0.01
+phase_error_deg = -0.5
+formula = true
+expect.gain_error_pct = [0.998, 1.002]
+expect.phase_error_deg = [-0.502, -0.498]
+expect.idd_ua = [29.99, 30.01]
+expect.vctrl_v = [0.89999, 0.90001]
+expect.vctrl_ripple_mv = [0.495, 0.505]
+expect.input_factor = [0.799, 0.801]
+expect.amp_ratio_pp_db = [0.0, 0.01]
+
+[known_pair_range_a]
+fin = 0.8e6
+gain_error = -0.02
+phase_error_deg = 1.0
+formula = true
+expect.gain_error_pct = [-2.002, -1.998]
+expect.phase_error_deg = [0.998, 1.002]
+
+# I and Q swapped: the small-error formula gives 10 log10(4 / (e^2 + pi^2)), far below any limit
+[swapped]
+gain_error = 0.01
+phase_error_deg = 0.5
+swap = true
+expect.phase_error_deg = [179.498, 179.502]
+expect.gain_error_pct = [-0.992, -0.988]
+expect.irr_db = [-3.91, -3.89]
+
+# Q at twice the amplitude of I
+[doubled]
+gain_error = 1.0
+expect.gain_error_pct = [99.99, 100.01]
+expect.irr_db = [6.01, 6.03]
+
+# 0.4 dB peak to peak at 190 kHz on Q: the 20 us fit averages it away, the cycle-by-cycle ratio
+# sees it through the sin(x)/x of a one-cycle window, 0.94 at 1 MHz
+[ratio_oscillation]
+gain_error = 0.005
+phase_error_deg = 0.3
+oscillation = { db_pp = 0.4, freq = 190e3 }
+expect.amp_ratio_pp_db = [0.34, 0.40]
+expect.irr_db = [47.0, 51.0]
+
+# Q gain steps at 140 us, the middle of the window: 1 % then 1.08 % (0.67 dB apart), or 1 %
+# then 1.15 % (1.21 dB apart)
+[halves_agree]
+gain_error = 0.01
+step = { time = 140e-6, gain = 1.000792 }
+expect.gain_error_pct = [1.02, 1.06]
+
+[halves_disagree]
+gain_error = 0.01
+step = { time = 140e-6, gain = 1.001485 }
+fails = "halves"
+
+# the deck's own names for the inner nodes, in place of its let vectors
+[node_names]
+gain_error = 0.01
+phase_error_deg = 0.5
+formula = true
+rename = { "vctrl" = "v(xdut.vctrl)", "na_p" = "v(xdut.xrccr.na_p)", "na_n" = "v(xdut.xrccr.na_n)" }
+expect.vctrl_v = [0.89999, 0.90001]
+
+# the supply current as ngspice names it, with its own sign
+[supply_branch]
+gain_error = 0.01
+rename = { "idd" = "i(vdd)" }
+negate = ["idd"]
+expect.idd_ua = [29.99, 30.01]
+
+[truncated]
+stop = 140e-6
+fails = "before"
+
+[late_start]
+start = 135e-6
+fails = "shorter"
+
+[missing_file]
+write = false
+fails = "cannot read"
+
+[empty_file]
+garble = "empty"
+fails = "empty"
+
+[header_only]
+garble = "header only"
+fails = "data lines"
+
+[no_header]
+garble = "no header"
+fails = "header"
+
+[letters]
+garble = "letters"
+fails = "parse"
+
+[short_line]
+garble = "short line"
+fails = "fields"
+
+[not_a_number]
+garble = "nan"
+fails = "non-finite"
+
+[time_backwards]
+garble = "backwards"
+fails = "increasing"
+
+[missing_column]
+drop = ["v(q_n)"]
+fails = "v(q_n)"
+
+[repeated_column]
+rename = { "v(i_n)" = "v(i_p)" }
+fails = "columns named"
+
+[missing_fin]
+environment = { SIGNOFF_FIN = "" }
+fails = "SIGNOFF_FIN"
+
+[missing_vin]
+environment = { SIGNOFF_VIN = "" }
+fails = "SIGNOFF_VIN"
