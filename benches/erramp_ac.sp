@@ -1,0 +1,58 @@
+leiden-iq error amplifier loop gain in unity gain
+
+* OPTIONS
+.option num_threads=1
+
+* PARAMETERS
+* out sits near the middle of the vctrl window while the inputs sit at 0.45 V
+.param vcm=0.45 vout=0.8
+
+* FORCE
+Vdd vdd 0 {vdd}
+Vpd pd 0 0
+Vhold hold 0 0
+* the bias block sinks 1 uA from ib
+Iib ib 0 1u
+Vcm inp 0 {vcm}
+
+* loop closed at DC through a level shift and the inductor, opened for AC by the capacitor
+Vshift out fb {vout-vcm}
+Lbreak fb inn 1e12
+Cinject inn ac 1
+Vac ac 0 dc 0 ac 1
+
+* load: four VCR gates and the vctrl wire
+XMv1 0 out 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMv2 0 out 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMv3 0 out 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMv4 0 out 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cw out 0 15f
+
+* DUT
+Xdut inp inn out ib pd hold vdd 0 erramp
+
+* ANALYSIS
+.save v(out) v(inn) v(inp) i(vdd)
+.ac dec 20 1m 100meg
+
+* MEASURE
+.control
+op
+let idd_ua = -i(vdd)*1e6
+let vos_mv = (v(inp)-v(inn))*1e3
+echo "supply current $&idd_ua uA"
+echo "input offset at this output level $&vos_mv mV"
+run
+let loop = -v(out)/v(inn)
+let mag = db(loop)
+let phase = 180/PI*cph(loop)
+meas ac ugb when mag=0
+meas ac phase_ugb find phase when mag=0
+let pm_deg = 180+phase_ugb
+let dc_gain_db = mag[0]
+let ugb_khz = ugb/1e3
+echo "pm_deg = $&pm_deg"
+echo "dc_gain_db = $&dc_gain_db"
+echo "ugb_khz = $&ugb_khz"
+.endc
+.end

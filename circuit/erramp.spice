@@ -1,0 +1,100 @@
+.subckt erramp inp inn out ib pd hold vdd vss
+
+* CONTROL INVERTERS
+XMpdi_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMpdi_n pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMhdi_p holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMhdi_n holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* the replica currents stop about 30 ns after the hold switches open, so the replica nodes
+* cannot drag out and nz on the way down
+XRhd hold holdd vss sky130_fd_pr__res_high_po w=0.35 l=400
+XChd holdd vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+
+* BIAS MIRROR
+* 4/2 units of 0.5 uA each. Units are repeated because one wide device does not scale with its width.
+XMb1 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMb2 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMt tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs1 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs2 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMs3 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* INPUT SWITCHES
+* hold ties both gates of the pair to inn, which leaves the pair at the detector common mode
+XSinn inp holdb gp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSinp inp hold gp vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSshn gp hold inn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSshp gp holdb inn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* INPUT PAIR
+* 3360 um2 a side for 0.27 mV offset sigma. The bulk on vdd raises Vsg at low common mode.
+XMp1a da inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XMp1b da inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XMp1c da inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XMp1d da inn tail vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XMp2a n1 gp tail vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XMp2b n1 gp tail vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XMp2c n1 gp tail vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XMp2d n1 gp tail vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58
+
+* LOAD MIRROR
+* weak inversion with 630 kOhm degeneration keeps da low and the mirror offset small
+XMl1 da da sa vss sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMl2 n1 da sb vss sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRl1 sa vss vss sky130_fd_pr__res_high_po w=0.35 l=630
+XRl2 sb vss vss sky130_fd_pr__res_high_po w=0.35 l=630
+
+* SECOND STAGE
+* six load branches at six times the current, so n1 sits at da at every corner
+XM6a out n1 s6 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM6b out n1 s6 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM6c out n1 s6 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM6d out n1 s6 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM6e out n1 s6 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM6f out n1 s6 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XR6 s6 vss vss sky130_fd_pr__res_high_po w=0.35 l=105
+
+* COMPENSATION
+* Rz at three times R6 tracks 1/gm of the second stage and keeps the zero in the left half plane
+XRz n1 nz vss sky130_fd_pr__res_high_po w=0.35 l=315
+XCc out nz sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+
+* REPLICA BIAS
+* during hold, out is tied to the preset replica and nz to a replica of the second stage, so Cc
+* already carries its running charge when hold falls
+XSib ib hold ibr vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSibu ibr holdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMr1 preset ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr2 preset ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr3 preset ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr4 preset ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbr1 vbal ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbr2 vbal ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbr3 vbal ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbr4 vbal ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbr5 vbal ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbr6 vbal ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* PRESET REPLICA
+* one VCR device at 2 uA sits near the lock point at the range centres
+XMq preset preset vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSoutn preset hold out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSoutp preset holdb out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* SECOND STAGE REPLICA
+* twice the second stage at twice its current, made 2% wider because its drain sits below out
+XM6ra vbal vbal s6r vss sky130_fd_pr__nfet_01v8_lvt w=81.6 l=5 ad=23.664 as=23.664 pd=163.78 ps=163.78
+XM6rb vbal vbal s6r vss sky130_fd_pr__nfet_01v8_lvt w=81.6 l=5 ad=23.664 as=23.664 pd=163.78 ps=163.78
+XM6rc vbal vbal s6r vss sky130_fd_pr__nfet_01v8_lvt w=81.6 l=5 ad=23.664 as=23.664 pd=163.78 ps=163.78
+XM6rd vbal vbal s6r vss sky130_fd_pr__nfet_01v8_lvt w=81.6 l=5 ad=23.664 as=23.664 pd=163.78 ps=163.78
+XM6re vbal vbal s6r vss sky130_fd_pr__nfet_01v8_lvt w=81.6 l=5 ad=23.664 as=23.664 pd=163.78 ps=163.78
+XM6rf vbal vbal s6r vss sky130_fd_pr__nfet_01v8_lvt w=81.6 l=5 ad=23.664 as=23.664 pd=163.78 ps=163.78
+XR6r s6r vss vss sky130_fd_pr__res_high_po w=0.35 l=51.5
+XSbaln vbal hold nz vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSbalp vbal holdb nz vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* POWER-DOWN
+XMoff ib pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMoz out pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMnz n1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends
