@@ -1,0 +1,24 @@
+# Design failures
+
+Each entry is a failure met while building leiden-iq, with its cause and the fix that went in.
+
+## Benches and measurement
+
+- **settle.sp and sweep.sp stopped on `pi` in a `.param` line.** ngspice's numparam has no `pi`, also under the compatibility mode that the sign-off tool sets. The phase constants are written out as 2 pi = 6.283185307179586.
+- **An analog clock made settle.sp four times slower.** Each edge of a pulse source cut the time step (58 to 64 s a run). The clock is a digital `d_osc`, with its rising edges on odd multiples of 31.25 ns, so none falls at t = 0 where d_cosim can miss it (16 s a run).
+- **d_cosim reported a time reversal and voided the run.** With the default 1 ns output delay an output event fell inside a time step that ngspice had already taken, and Icarus cannot step back. The outputs lag by 20 ns, twice the largest time step.
+- **The operating point of settle.sp had pd and hold low.** It is solved before Icarus runs, while every ctrl output reads 0, so the core started powered up with vctrl free. Two digital latches that start at 1 and stay closed while rst_n is low hold pd and hold high until ctrl drives them.
+- **The first irr post script would have failed on every run.** It looked for `v(xdut.vctrl)` and `i(vdd)`, but `wrdata` writes the let vectors by their own names, and it negated the supply current a second time. It reads the names as written, and a test checks them against the decks.
+- **The first settle post script handled one range change.** It now measures the enable and both range changes, and range_us is the slower change.
+
+## Error amplifier and bias
+
+- **The first error amplifier sat at a rail.** The input pair's gates were swapped, so the loop was positive. The gates were swapped back.
+- **A strong-inversion nMOS mirror load left no input range below 0.4 to 0.8 V at ff_hot.** It sat at 0.93 V. The load is a weak-inversion lvt mirror with 630 kOhm of poly degeneration, and the pair's bulk is on vdd.
+- **The unity-gain frequency jumped past 270 kHz for small changes of Rz.** With the second-stage gm close to the input gm and a poly Rz the usable window was narrow. The second stage is now a copy of the load branch, and Rz is three times its degeneration resistor, so Rz tracks the stage's 1/gm.
+- **One wide pMOS gave 1.16 uA where 1.5 uA was wanted.** A single 12/2 device does not scale with its width in the kit's model bins. 4/2 units are repeated.
+- **A systematic offset of 0.15 to 0.25 mV.** The second stage at L = 2 did not copy the load at L = 5. The second stage is an exact 6 x 40/5 copy of it.
+- **fu fell to 34 kHz at ss_cold.** Regular-Vt hold switches at the input were nearly off at 0.8 V. They are lvt devices.
+- **The first hold scheme glitched vctrl by 27 to 100 mV at release.** A 0.5 uA preset had to charge the pair's 5 pF, the preset follower overshot when starved, and switched replica feeds kicked the shared bias node. Hold now ties the output to a full replica of the preset device and the far end of Rz to a replica of the second stage, switched at the gate side with a delayed pull-up, so Cc holds its running charge. The glitch is under 4 mV.
+- **The preset came out at 0.81 V at tt.** The characterisation deck summed the current of two replica devices. The replica is a single device at 2 uA.
+- **startup.sp failed with error lines when a current did not overshoot.** A band-exit measure has nothing to find then. The bench computes the last exit from the 5% band from the vectors.
