@@ -1,0 +1,92 @@
+leiden-iq level detector slope, level, ripple and current
+
+* OPTIONS
+.option num_threads=1 reltol=1e-4 method=gear
+
+* PARAMETERS
+* vin source amplitude (V peak differential); the slope comes from two copies at 0.9 and 1.1 vin
+* 0.495 vin/2 per follower gate gives 0.47 vin at the detector after the follower gain of 0.95
+.param fin=1e6 rsrc=30k t_stop=40u
+.param vlo={0.495*0.9*vin/2} vmid={0.495*vin/2} vhi={0.495*1.1*vin/2}
+
+* FORCE
+Vdd vdd 0 {vdd}
+Vref vref 0 {vdd}
+Vdlo vdlo 0 {vdd}
+Vdmid vdmid 0 {vdd}
+Vdhi vdhi 0 {vdd}
+Vgate vgate 0 0.9
+
+* follower drive, antiphase about 0 V through the source resistance
+Vslp slp 0 dc 0 sin(0 {vlo} {fin})
+Vsln sln 0 dc 0 sin(0 {-vlo} {fin})
+Vsmp smp 0 dc 0 sin(0 {vmid} {fin})
+Vsmn smn 0 dc 0 sin(0 {-vmid} {fin})
+Vshp shp 0 dc 0 sin(0 {vhi} {fin})
+Vshn shn 0 dc 0 sin(0 {-vhi} {fin})
+Rslp slp alp {rsrc}
+Rsln sln aln {rsrc}
+Rsmp smp amp {rsrc}
+Rsmn smn amn {rsrc}
+Rshp shp ahp {rsrc}
+Rshn shn ahn {rsrc}
+
+* follower bias pulled out of each ib pin
+Ibflp iflp 0 1u
+Ibfln ifln 0 1u
+Ibfmp ifmp 0 1u
+Ibfmn ifmn 0 1u
+Ibfhp ifhp 0 1u
+Ibfhn ifhn 0 1u
+
+* detector bias into each ib pin, from its own supply so that idd holds the detector alone
+Iblo vref iblo 1u
+Ibmid vref ibmid 1u
+Ibhi vref ibhi 1u
+
+* follower loads
+Cdlp dlp 0 1p
+Cdln dln 0 1p
+Cdmp dmp 0 1p
+Cdmn dmn 0 1p
+Cdhp dhp 0 1p
+Cdhn dhn 0 1p
+
+* DUT
+Xflp alp dlp iflp vdd 0 follower
+Xfln aln dln ifln vdd 0 follower
+Xfmp amp dmp ifmp vdd 0 follower
+Xfmn amn dmn ifmn vdd 0 follower
+Xfhp ahp dhp ifhp vdd 0 follower
+Xfhn ahn dhn ifhn vdd 0 follower
+Xdlo dlp dln outlo iblo vdlo 0 leveldet
+Xdmid dmp dmn outmid ibmid vdmid 0 leveldet
+Xdhi dhp dhn outhi ibhi vdhi 0 leveldet
+
+* error amplifier input device and wire on each output
+XMllo vgate outlo vgate vgate sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMlmid vgate outmid vgate vgate sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMlhi vgate outhi vgate vgate sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Cwlo outlo 0 10f
+Cwmid outmid 0 10f
+Cwhi outhi 0 10f
+
+* ANALYSIS/MEASURE
+* averages over the last 10 us (ten periods at 1 MHz); ripple_mv is the peak, half of peak to peak
+.save v(outlo) v(outmid) v(outhi) i(vdmid)
+.tran 5n {t_stop} 0 5n
+.control
+run
+meas tran out_lo avg v(outlo) from=30u to=40u
+meas tran out_mid avg v(outmid) from=30u to=40u
+meas tran out_hi avg v(outhi) from=30u to=40u
+meas tran out_max max v(outmid) from=35u to=40u
+meas tran out_min min v(outmid) from=35u to=40u
+meas tran idd_mid avg i(vdmid) from=30u to=40u
+let d_mv = 1000*(out_hi - out_lo)/ln(1.1/0.9)
+let out_v = out_mid
+let ripple_mv = 1000*(out_max - out_min)/2
+let idd_ua = -1e6*idd_mid
+print d_mv out_v ripple_mv idd_ua
+.endc
+.end

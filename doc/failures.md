@@ -22,3 +22,15 @@ Each entry is a failure met while building leiden-iq, with its cause and the fix
 - **The first hold scheme glitched vctrl by 27 to 100 mV at release.** A 0.5 uA preset had to charge the pair's 5 pF, the preset follower overshot when starved, and switched replica feeds kicked the shared bias node. Hold now ties the output to a full replica of the preset device and the far end of Rz to a replica of the second stage, switched at the gate side with a delayed pull-up, so Cc holds its running charge. The glitch is under 4 mV.
 - **The preset came out at 0.81 V at tt.** The characterisation deck summed the current of two replica devices. The replica is a single device at 2 uA.
 - **startup.sp failed with error lines when a current did not overshoot.** A band-exit measure has nothing to find then. The bench computes the last exit from the 5% band from the vectors.
+
+## Level detector
+
+- **D spread 4.6 times (33 to 152 mV per neper) with one rectifier on a gain-12 stage.** One set of unbalanced pairs is log-like over about 2 nepers, while the amplitude range and the temperature drift of gain over n Ut need about 2.5. A second rectifier set on the low-gain first stage (successive detection) holds the spread to 2.1 times.
+- **Gain-stage poles at 3.3 to 4.4 MHz and the output at 0.178 V at ff_cold, 20 mV.** Rectifier gate capacitance sat on 800 kOhm loads. The stages have small differential loads with a shared common-mode resistor.
+- **D of 34.5 mV at ff_hot, 20 mV, with one cascade.** Two weak-inversion stages made the gain vary about 2.5 times over the corners. The second stage's gain was raised.
+- **The output pole moved from 200 to 500 kHz with the bias point.** pfet_01v8 MOS caps sat near threshold. The filter cap is MIM.
+- **The output pole fell to about 200 kHz** with 1.5 MOhm against the error amplifier's gate. A 1:2 mirror drives 790 kOhm.
+- **The second rectifier's small device reached -0.07 V of Vds at ss_cold, 100 mV.** The pMOS diode's Vsg and the degeneration drop left no room. Both stages' common mode was lowered and the diode widened.
+- **6.3 mV sigma of output mismatch (5.3% of amplitude).** The lvt mirror and short tails dominated. Stacked l = 40 tails and a degenerated mirror bring it to 4.4 mV; the rest is open and listed as pending.
+- **A w=32 l=8 mirror put the rs pole at 85 kHz.** Its gate capacitance sat against the degenerated diode. The mirror went back to w=8 l=8.
+- **'could not find a valid modelname' at l = 48.** The nfet_01v8 bins end at l = 20. Long devices are stacks.
