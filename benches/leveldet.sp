@@ -15,7 +15,6 @@ Vref vref 0 {vdd}
 Vdlo vdlo 0 {vdd}
 Vdmid vdmid 0 {vdd}
 Vdhi vdhi 0 {vdd}
-Vgate vgate 0 0.9
 
 * follower drive, antiphase about 0 V through the source resistance
 Vslp slp 0 dc 0 sin(0 {vlo} {fin})
@@ -63,10 +62,22 @@ Xdlo dlp dln outlo iblo vdlo 0 leveldet
 Xdmid dmp dmn outmid ibmid vdmid 0 leveldet
 Xdhi dhp dhn outhi ibhi vdhi 0 leveldet
 
-* error amplifier input device and wire on each output
-XMllo vgate outlo vgate vgate sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMlmid vgate outmid vgate vgate sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMlhi vgate outhi vgate vgate sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* error amplifier input pair on each output
+* four 42/20 lvt devices with the bulk on vdd, as in the error amplifier; source and drain sit at
+* its tail level, so the gate sees the pair's 5 pF
+Vtail vtail 0 0.95
+XMlloa vtail outlo vtail vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XMllob vtail outlo vtail vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XMlloc vtail outlo vtail vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XMllod vtail outlo vtail vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XMlmida vtail outmid vtail vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XMlmidb vtail outmid vtail vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XMlmidc vtail outmid vtail vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XMlmidd vtail outmid vtail vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XMlhia vtail outhi vtail vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XMlhib vtail outhi vtail vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XMlhic vtail outhi vtail vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58
+XMlhid vtail outhi vtail vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=20 ad=12.18 as=12.18 pd=84.58 ps=84.58
 Cwlo outlo 0 10f
 Cwmid outmid 0 10f
 Cwhi outhi 0 10f

@@ -48,19 +48,19 @@ Xdut in_p in_n i_p i_n q_p q_n ibias pd hold rng vdd 0 leiden_iq
 * vctrl averaged over the last 10 us of each step
 .save v(xdut.vctrl)
 .tran 10n {t_stop} 0 10n
-.meas tran vc0 avg v(xdut.vctrl) from={t1-10u} to={t1}
-.meas tran vc1 avg v(xdut.vctrl) from={t2-10u} to={t2}
-.meas tran vc2 avg v(xdut.vctrl) from={t3-10u} to={t3}
-.meas tran vc3 avg v(xdut.vctrl) from={t4-10u} to={t4}
-.meas tran vc4 avg v(xdut.vctrl) from={t_stop-10u} to={t_stop}
 .control
 run
-let steps = 1000*vector(4)
-let steps[0] = 1000*(vc1-vc0)
-let steps[1] = 1000*(vc2-vc1)
-let steps[2] = 1000*(vc3-vc2)
-let steps[3] = 1000*(vc4-vc3)
-let smin = vecmin(steps)
+meas tran vc0 avg v(xdut.vctrl) from=90u to=100u
+meas tran vc1 avg v(xdut.vctrl) from=140u to=150u
+meas tran vc2 avg v(xdut.vctrl) from=190u to=200u
+meas tran vc3 avg v(xdut.vctrl) from=240u to=250u
+meas tran vc4 avg v(xdut.vctrl) from=290u to=300u
+let d1 = vc1-vc0
+let d2 = vc2-vc1
+let d3 = vc3-vc2
+let d4 = vc4-vc3
+compose steps values $&d1 $&d2 $&d3 $&d4
+let smin = 1000*vecmin(steps)
 echo "vctrl_step_min_mv = $&smin"
 .endc
 .end

@@ -78,13 +78,28 @@ XMh4 rs g2_p hb vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4
 * rs is the first output pole, set by the mirror gates against the degenerated diode
 XMd rs rs sd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRsd vdd sd vss sky130_fd_pr__res_high_po w=0.35 l=300
-XMo1 out rs so1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMo1 dc rs so1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRso1 vdd so1 vss sky130_fd_pr__res_high_po w=0.35 l=300
-XMo2 out rs so2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMo2 dc rs so2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRso2 vdd so2 vss sky130_fd_pr__res_high_po w=0.35 l=300
 
 * OUTPUT LOAD
-* second pole with the error amplifier gate, which adds 0.1 to 0.25 pF as out moves
-XRo out vss vss sky130_fd_pr__res_high_po w=0.35 l=790
-XCo out vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* the diode lifts dc by about the buffer's Vgs, so out keeps the 0.2 to 0.65 V window
+* w=2 l=2 runs at eight times the buffer's current density, which makes up for its body effect
+XRo dc nd vss sky130_fd_pr__res_high_po w=0.35 l=790
+XMdl nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCo dc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* OUTPUT BUFFER
+* the error amplifier's input pair is 5 pF; 1 uA of follower puts that pole near 800 kHz,
+* where 790 kOhm alone would put it near 40 kHz, inside the loop
+XMf vdd dc out vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMfs1a out ib nfs1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfs1b nfs1 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfs2a out ib nfs2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfs2b nfs2 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfs3a out ib nfs3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfs3b nfs3 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfs4a out ib nfs4 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMfs4b nfs4 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends
