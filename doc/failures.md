@@ -34,3 +34,7 @@ Each entry is a failure met while building leiden-iq, with its cause and the fix
 - **6.3 mV sigma of output mismatch (5.3% of amplitude).** The lvt mirror and short tails dominated. Stacked l = 40 tails and a degenerated mirror bring it to 4.4 mV; the rest is open and listed as pending.
 - **A w=32 l=8 mirror put the rs pole at 85 kHz.** Its gate capacitance sat against the degenerated diode. The mirror went back to w=8 l=8.
 - **'could not find a valid modelname' at l = 48.** The nfet_01v8 bins end at l = 20. Long devices are stacks.
+
+## Loop
+
+- **The loop rang at tt.** After hold fell, the amplitude error crossed zero every 10 us and decayed by about a third each half period (about 40 degrees of margin). The error amplifier's input pair, sized for 0.3 mV of offset, loads each detector with about 5 pF, and against 790 kOhm that made a pole near 40 kHz inside a loop that crosses over at 40 to 60 kHz. Each detector now drives its output through a 1 uA nMOS follower, which puts that pole near 800 kHz; a diode under the load resistor keeps the output in the error amplifier's input window. The loop settles in 6 to 14 us at tt with no ringing.
