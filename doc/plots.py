@@ -68,7 +68,7 @@ def plot_irr(spec_dirs):
 
 # LOCK FROM POWER-DOWN
 def plot_lock(spec_dirs):
-    folder = find_run(spec_dirs, "irr", r"tt_fin_2000000\.0_range_1\.0_vin_0\.02")
+    folder = find_run(spec_dirs, "irr", r"tt_fin_2000000\.0_range_1(\.0)?_vin_0\.02")
     data = read_table(os.path.join(folder, "irr.dat"))
     t = data["time"]
     i = data["v(i_p)"] - data["v(i_n)"]
@@ -90,7 +90,7 @@ def plot_lock(spec_dirs):
 
 # SETTLING ACROSS RANGE CHANGES
 def plot_settle(spec_dirs):
-    folder = find_run(spec_dirs, "settle", r"tt_range_1\.0_vin_0\.02")
+    folder = find_run(spec_dirs, "settle", r"tt_range_1(\.0)?_vin_0\.02")
     data = read_table(os.path.join(folder, "settle.dat"))
     par = read_parameters(os.path.join(folder, "settle.par"),
                           ("t_enable", "t_change1", "t_change2", "t_stop", "f_start", "f_mid"))
