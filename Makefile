@@ -3,11 +3,23 @@ CONFIG  := signoff/leiden_iq.toml
 BENCH   ?= irr
 CORNER  ?= tt
 AT      ?= range=1 fin=2e6 vin=0.05
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 
-.PHONY: all rtl sim test pytest signoff plots clean
+# the post scripts run as python3, so the venv goes first on PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv rtl sim test pytest signoff plots clean
 
 all: rtl
+
+# PYTHON PACKAGES
+venv: $(VENV)/installed
+
+$(VENV)/installed:
+	python3 -m venv $(VENV)
+	PIP_NO_CACHE_DIR=1 PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV)/bin/pip install --quiet numpy scipy pytest matplotlib
+	touch $@
 
 # RTL FOR D_COSIM
 rtl: build/ctrl.vvp
@@ -17,23 +29,23 @@ build/ctrl.vvp: rtl/ctrl.sv
 	iverilog -g2012 -o $@ $<
 
 # ONE BENCH AT ONE CORNER
-sim: rtl
+sim: rtl venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(foreach a,$(AT),--at $(a))
 
 # WHOLE TEST
 test: rtl pytest signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl venv
 	mkdir -p build
 	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
 # DATASHEET PLOTS
-plots:
+plots: venv
 	$(PYTHON) doc/plots.py
 
 clean:

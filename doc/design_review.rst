@@ -4,7 +4,7 @@ Design review
 The plan was read by reviewers who had no part in it. They worked concrete cases through it by hand
 from the kit's model parameters, without simulation, and reported only faults that they could show.
 The plan was then fixed. A second reading of the plan and the specification added cases 11 to 13.
-The last column names the bench or row of signoff/leiden_iq.toml that covers each finding, and the
+The fifth column names the bench or row of signoff/leiden_iq.toml that covers each finding, and the
 state column says whether that coverage runs today.
 
 .. list-table::
@@ -35,7 +35,7 @@ state column says whether that coverage runs today.
      - D held flat within 3 times, crossover 12 to 120 kHz with 45 degrees at the strong end, two
        detector poles at 350 kHz or more, vctrl preset from a replica through hold.
      - settle_enable at the top edge of each range; irr_range_a at ff_cold, 0.8 MHz, 100 mV with
-       vctrl_ripple_mv and amp_ratio_pp_db printed; loop-gain table in the datasheet
+       vctrl_ripple_mv and amp_ratio_pp_db printed; loop-gain table in the README
      - runs
    * - 3
      - A threshold mismatch inside one unbalanced pair moves its output to first order; with 10 to
@@ -44,7 +44,7 @@ state column says whether that coverage runs today.
      - The gain stage divides the pair offsets by its gain. Chopping was left for a later mode,
        because the chopped offset integrates into a triangle of tens of millivolts on vctrl.
      - irr_mismatch, 24 fixed-seed samples
-     - runs
+     - runs, missed
    * - 4
      - Ready was a blind 100 us timer. At ss_hot, 2.4 MHz, 20 mV the error at cycle 1600 was still
        0.24 to 0.37 dB.

@@ -2,6 +2,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy import linalg
 
 MIN_SAMPLES_PER_CYCLE = 8
 
@@ -75,7 +76,7 @@ def _fit(t, v, freq):
     weights = np.sqrt(_trapezoid_weights(t))
     phase = omega * (t - t[0])
     basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(t)])
-    coefficients, *_ = np.linalg.lstsq(basis * weights[:, None], v * weights, rcond=None)
+    coefficients, *_ = linalg.lstsq(basis * weights[:, None], v * weights)
     sine, cosine, offset = coefficients
     residual = v - basis @ coefficients
     rms = math.sqrt(np.sum(weights ** 2 * residual ** 2) / (t[-1] - t[0]))

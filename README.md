@@ -80,8 +80,8 @@ The error amplifier's fu spreads 1.45 times over the corners and is part of the 
 end sits above the plan's 120 kHz, because D is about four times the 30 mV floor that the plan
 assumed, and the 2f ripple on vctrl at ff_cold, 0.8 MHz is larger than its 0.5% of Vov. Both are on
 the pending list. Each detector drives the error amplifier's 5 pF input pair through a 1 uA
-follower, which puts that pole near 800 kHz by estimate from the follower's gm. The settle runs at
-tt and ff_cold, 100 mV, show one small overshoot and no ringing, and at every corner the
+follower, which puts that pole near 800 kHz by estimate from the follower's gm. The settle waveforms at
+tt, 20 mV, and ff_cold, 100 mV, show one small overshoot and no ringing, and at every corner the
 cycle-by-cycle amplitude ratio stays under 2e-4 dB p-p.
 
 ## Signal interface
