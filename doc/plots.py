@@ -66,18 +66,18 @@ def plot_irr(spec_dirs):
     figure.savefig(os.path.join(OUT, "irr.png"), dpi=90)
 
 
-# LOCK FROM POWER-DOWN
-def plot_lock(spec_dirs):
-    folder = find_run(spec_dirs, "irr", r"tt_fin_2000000\.0_range_1(\.0)?_vin_0\.02")
-    data = read_table(os.path.join(folder, "irr.dat"))
-    t = data["time"]
-    i = data["v(i_p)"] - data["v(i_n)"]
-    q = data["v(q_p)"] - data["v(q_n)"]
-    centres, errors = amplitude_error_db(t, i, q, 2e6, 12e-6)
+# TIME PLOTS
+def outputs(data):
+    return data["time"], data["v(i_p)"] - data["v(i_n)"], data["v(q_p)"] - data["v(q_n)"]
+
+
+def time_plot(t, traces, centres, errors, title, name):
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 3.6))
-    top.plot(t * 1e6, data["vctrl"], color="C0")
-    top.set_ylabel("vctrl (V)")
-    top.set_title("Lock from power-down, tt, 2 MHz, 20 mV, schematic")
+    for label, values, color in traces:
+        top.plot(t * 1e6, values, color=color, label=label)
+    top.set_ylabel("V")
+    top.legend(fontsize=7)
+    top.set_title(title)
     bottom.semilogy(centres * 1e6, errors, color="C1")
     bottom.axhline(0.2, color="k", linewidth=0.8)
     bottom.set_ylabel("|A_Q/A_I| (dB)")
@@ -85,7 +85,17 @@ def plot_lock(spec_dirs):
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(os.path.join(OUT, "lock.png"), dpi=90)
+    figure.savefig(os.path.join(OUT, name), dpi=90)
+
+
+# LOCK FROM POWER-DOWN
+def plot_lock(spec_dirs):
+    folder = find_run(spec_dirs, "irr", r"tt_fin_2000000\.0_range_1(\.0)?_vin_0\.02")
+    data = read_table(os.path.join(folder, "irr.dat"))
+    t, i, q = outputs(data)
+    centres, errors = amplitude_error_db(t, i, q, 2e6, 12e-6)
+    time_plot(t, [("vctrl", data["vctrl"], "C0")], centres, errors,
+              "Lock from power-down, tt, 2 MHz, 20 mV, schematic", "lock.png")
 
 
 # SETTLING ACROSS RANGE CHANGES
@@ -94,26 +104,13 @@ def plot_settle(spec_dirs):
     data = read_table(os.path.join(folder, "settle.dat"))
     par = read_parameters(os.path.join(folder, "settle.par"),
                           ("t_enable", "t_change1", "t_change2", "t_stop", "f_start", "f_mid"))
-    t = data["time"]
-    i = data["v(i_p)"] - data["v(i_n)"]
-    q = data["v(q_p)"] - data["v(q_n)"]
+    t, i, q = outputs(data)
     steps = [(par["t_enable"], par["f_start"]), (par["t_change1"], par["f_mid"]),
              (par["t_change2"], par["f_start"])]
     centres, errors = amplitude_error_db(t, i, q, steps, par["t_enable"] + 10e-6)
-    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 3.6))
-    top.plot(t * 1e6, data["vctrl"], color="C0", label="vctrl")
-    top.plot(t * 1e6, data["v(ready)"] / 4, color="C2", label="ready / 4")
-    top.set_ylabel("V")
-    top.legend(fontsize=7)
-    top.set_title("Enable at 2.4 MHz, to 0.8 MHz (range A) and back, tt, 20 mV, schematic")
-    bottom.semilogy(centres * 1e6, errors, color="C1")
-    bottom.axhline(0.2, color="k", linewidth=0.8)
-    bottom.set_ylabel("|A_Q/A_I| (dB)")
-    bottom.set_xlabel("time (us)")
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(os.path.join(OUT, "settle.png"), dpi=90)
+    time_plot(t, [("vctrl", data["vctrl"], "C0"), ("ready / 4", data["v(ready)"] / 4, "C2")],
+              centres, errors,
+              "Enable at 2.4 MHz, to 0.8 MHz (range A) and back, tt, 20 mV, schematic", "settle.png")
 
 
 if __name__ == "__main__":
