@@ -26,7 +26,9 @@ VCRs. There is no trim.
 Every figure below is from ngspice on the schematic (nothing is drawn yet), with the kit's devices
 and estimated wire loads. They were made by `signoff sim signoff/leiden_iq.toml BENCH --corner C
 --samples 0`, one run for each bench and corner on the circuits of this commit, and the mismatch
-figure by `--samples 24` at tt. The sign-off run in CI repeats all of them.
+figure by `--samples 24` at tt. The sign-off run of `.ci/run` in a fresh clone gave the same values,
+ending SIGNOFF OPEN with the misses of `signoff/pending`. That whole run, pytest and the planted
+fault included, took 12 min 51 s on 8 cores.
 
 | Row | Condition | tt | Worst of five corners | Limit | State |
 |---|---|---|---|---|---|
