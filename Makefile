@@ -3,6 +3,7 @@ CONFIG  := signoff/leiden_iq.toml
 BENCH   ?= irr
 CORNER  ?= tt
 AT      ?= range=1 fin=2e6 vin=0.05
+SAMPLES ?= 0
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 
@@ -30,7 +31,7 @@ build/ctrl.vvp: rtl/ctrl.sv
 
 # ONE BENCH AT ONE CORNER
 sim: rtl venv
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(foreach a,$(AT),--at $(a))
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES) $(foreach a,$(AT),--at $(a))
 
 # WHOLE TEST
 test: rtl pytest signoff

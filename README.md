@@ -122,6 +122,8 @@ Run the main bench (IRR, range B centre, 50 mV) at the typical corner:
 
     make sim BENCH=irr CORNER=tt AT="range=1 fin=2e6 vin=0.05"
 
+It leaves the mismatch samples out; `SAMPLES=24` runs them.
+
 Run the tests (pytest on the measurement code, then the whole sign-off run):
 
     make test
