@@ -46,6 +46,7 @@ XMu3a s2 ib nu3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=
 XMu3b nu3 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu4a s2 ib nu4 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu4b nu4 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 560 kOhm loads give a gain near 6, about 15 for both stages at tt (10 to 24 over the corners)
 XMg2a g2_n g1_p s2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMg2b g2_p g1_n s2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRl2a c2 g2_n vss sky130_fd_pr__res_high_po w=0.35 l=560
