@@ -103,4 +103,12 @@ XMfs3a out ib nfs3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 
 XMfs3b nfs3 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfs4a out ib nfs4 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfs4b nfs4 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE ESTIMATE
+Cw_g1p g1_p vss 5f
+Cw_g1n g1_n vss 5f
+Cw_g2p g2_p vss 5f
+Cw_g2n g2_n vss 5f
+Cw_rs rs vss 10f
+Cw_dc dc vss 5f
 .ends

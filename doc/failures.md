@@ -9,6 +9,8 @@ Each entry is a failure met while building leiden-iq, with its cause and the fix
 - **d_cosim reported a time reversal and voided the run.** With the default 1 ns output delay an output event fell inside a time step that ngspice had already taken, and Icarus cannot step back. The outputs lag by 20 ns, twice the largest time step.
 - **The operating point of settle.sp had pd and hold low.** It is solved before Icarus runs, while every ctrl output reads 0, so the core started powered up with vctrl free. Two digital latches that start at 1 and stay closed while rst_n is low hold pd and hold high until ctrl drives them.
 - **The first irr post script would have failed on every run.** It looked for `v(xdut.vctrl)` and `i(vdd)`, but `wrdata` writes the let vectors by their own names, and it negated the supply current a second time. It reads the names as written, and a test checks them against the decks.
+- **sweep.sp printed no figure ('RHS invalid').** The deck-level `.meas` results were not vectors that `let` could read in the control section. The averages are measured in the control section, and the steps are composed into one vector for `vecmin`.
+- **The leveldet bench loaded the detector with one small gate (60 fF) and read its ripple about 10 times too high.** The error amplifier's input pair is about 5 pF. The bench loads each output with four 42/20 lvt devices, as in the error amplifier.
 - **The first settle post script handled one range change.** It now measures the enable and both range changes, and range_us is the slower change.
 
 ## Error amplifier and bias
@@ -37,5 +39,5 @@ Each entry is a failure met while building leiden-iq, with its cause and the fix
 
 ## Loop
 
-- **The loop rang at tt.** After hold fell, the amplitude error crossed zero every 10 us and decayed by about a third each half period (about 40 degrees of margin). The error amplifier's input pair, sized for 0.3 mV of offset, loads each detector with about 5 pF, and against 790 kOhm that made a pole near 40 kHz inside a loop that crosses over at 40 to 60 kHz. Each detector now drives its output through a 1 uA nMOS follower, which puts that pole near 800 kHz; a diode under the load resistor keeps the output in the error amplifier's input window. The loop settles in 6 to 14 us at tt with no ringing.
+- **The loop rang at tt.** After hold fell, the amplitude error crossed zero every 10 us and decayed by about a third each half period (about 40 degrees of margin). The error amplifier's input pair, sized for 0.3 mV of offset, loads each detector with about 5 pF, and against 790 kOhm that made a pole near 40 kHz inside a loop that crosses over at 40 to 60 kHz. Each detector now drives its output through a 1 uA nMOS follower, which puts that pole near 800 kHz; a diode under the load resistor keeps the output in the error amplifier's input window. In the settle bench at tt the loop then settles in 6 to 14 us with no ringing.
 - **irr_mismatch reads 13.3 dB worst of 24 samples against 30 dB** (signoff sim irr at tt, 2 MHz, 50 mV, 24 samples; 19 samples under 30 dB). Each detector's output sits on a DC level about 3.7 times its slope, so every 1% of scale mismatch between the I and Q detectors (tails, loads, output mirror, and the two detector current sources of the bias block) becomes about 4% of amplitude error. The fix, taking the zero-signal level out of each detector before the comparison, is open and listed as pending.
