@@ -10,7 +10,7 @@ Each entry is a failure met while building leiden-iq, with its cause and the fix
 - **The operating point of settle.sp had pd and hold low.** It is solved before Icarus runs, while every ctrl output reads 0, so the core started powered up with vctrl free. Two digital latches that start at 1 and stay closed while rst_n is low hold pd and hold high until ctrl drives them.
 - **The first irr post script would have failed on every run.** It looked for `v(xdut.vctrl)` and `i(vdd)`, but `wrdata` writes the let vectors by their own names, and it negated the supply current a second time. It reads the names as written, and a test checks them against the decks.
 - **sweep.sp printed no figure ('RHS invalid').** The deck-level `.meas` results were not vectors that `let` could read in the control section. The averages are measured in the control section, and the steps are composed into one vector for `vecmin`.
-- **The leveldet bench loaded the detector with one small gate (60 fF) and read its ripple about 10 times too high.** The error amplifier's input pair is about 5 pF. The bench loads each output with four 42/20 lvt devices, as in the error amplifier.
+- **The leveldet bench loaded the detector with one small gate (60 fF) and read its ripple about 15 times too high (15.2 against 1.0 mV at tt, 100 mV, before the output buffer).** The error amplifier's input pair is about 5 pF. The bench loads each output with four 42/20 lvt devices, as in the error amplifier.
 - **The first settle post script handled one range change.** It now measures the enable and both range changes, and range_us is the slower change.
 
 ## Error amplifier and bias
