@@ -77,7 +77,7 @@ def time_plot(t, traces, centres, errors, title, name):
         top.plot(t * 1e6, values, color=color, label=label)
     top.set_ylabel("V")
     top.legend(fontsize=7)
-    top.set_title(title)
+    top.set_title(title, fontsize=10)
     bottom.semilogy(centres * 1e6, errors, color="C1")
     bottom.axhline(0.2, color="k", linewidth=0.8)
     bottom.set_ylabel("|A_Q/A_I| (dB)")
@@ -110,7 +110,7 @@ def plot_settle(spec_dirs):
     centres, errors = amplitude_error_db(t, i, q, steps, par["t_enable"] + 10e-6)
     time_plot(t, [("vctrl", data["vctrl"], "C0"), ("ready / 4", data["v(ready)"] / 4, "C2")],
               centres, errors,
-              "Enable at 2.4 MHz, to 0.8 MHz (range A) and back, tt, 20 mV, schematic", "settle.png")
+              "Enable at 2.4 MHz, to 0.8 MHz and back, tt, 20 mV, schematic", "settle.png")
 
 
 if __name__ == "__main__":

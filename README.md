@@ -24,43 +24,42 @@ VCRs. There is no trim.
 ## Results
 
 Every figure below is from ngspice on the schematic (nothing is drawn yet), with the kit's devices
-and estimated wire loads. They were made by `signoff sim signoff/leiden_iq.toml BENCH --corner C
---samples 0`, one run for each bench and corner on the circuits of this commit, and the mismatch
-figure by `--samples 24` at tt. The sign-off run of `.ci/run` in a fresh clone gave the same values,
-ending SIGNOFF OPEN with the misses of `signoff/pending`. That whole run, pytest and the planted
-fault included, took 12 min 51 s on 8 cores.
+and estimated wire loads. They come from the sign-off run of `.ci/run` (`make test`) in a fresh
+clone, on the circuits and benches of this commit, which ended SIGNOFF OPEN with the misses of `signoff/pending`. That whole run,
+pytest and the planted fault included, took 12 min 47 s on 8 cores. One bench at one corner is
+rerun with `make sim`.
 
 | Row | Condition | tt | Worst of five corners | Limit | State |
 |---|---|---|---|---|---|
-| irr_range_a | 0.8, 1.0, 1.2 MHz; 20 and 100 mV | 53.9 dB | 41.3 dB (ff_cold, 0.8 MHz, 20 mV) | at least 35 dB | met, schematic |
-| irr_range_b | 1.6, 2.0, 2.4 MHz; 20 and 100 mV | 51.9 dB | 44.5 dB (ff_cold, 1.6 MHz, 100 mV) | at least 35 dB | met, schematic |
-| irr_centre_a_typical | 1.0 MHz, tt | 64.9 dB | | at least 40 dB | met, schematic |
+| irr_range_a | 0.8, 1.0, 1.2 MHz; 20 and 100 mV | 54.7 dB | 41.6 dB (ff_cold, 0.8 MHz, 20 mV) | at least 35 dB | met, schematic |
+| irr_range_b | 1.6, 2.0, 2.4 MHz; 20 and 100 mV | 51.9 dB | 44.4 dB (ff_cold, 1.6 MHz, 100 mV) | at least 35 dB | met, schematic |
+| irr_centre_a_typical | 1.0 MHz, tt | 65.2 dB | | at least 40 dB | met, schematic |
 | irr_centre_b_typical | 2.0 MHz, tt | 52.2 dB | | at least 40 dB | met, schematic |
-| irr_mismatch | 2.0 MHz, 50 mV, 24 samples, tt | 13.3 dB | | at least 30 dB | missed, pending |
-| settle_enable | top edge of each range, 20 mV | 13.3 us | 29.1 us (ss_hot, range B) | at most 100 us | met, schematic |
-| settle_range | to the other range and back, 20 mV | 6.4 us | 19.9 us (ss_hot, range B) | at most 100 us | met, schematic |
-| erramp_phase_margin | unity gain, real load | 80.8 deg | 72.6 deg (ff_hot) | at least 55 deg | met, schematic |
+| irr_mismatch | 2.0 MHz, 50 mV, 24 samples, tt | 13.4 dB | | at least 30 dB | missed, pending |
+| settle_enable | top edge of each range, 20 mV | 13.4 us | 29.9 us (ss_hot, range B) | at most 100 us | met, schematic |
+| settle_range | to the other range and back, 20 mV | 6.6 us | 20.7 us (ss_hot, range B) | at most 100 us | met, schematic |
+| erramp_phase_margin | unity gain, real load | 80.7 deg | 72.5 deg (ff_hot) | at least 55 deg | met, schematic |
 | bias_startup | pd release | 0.18 us | 0.19 us (ss_hot) | at most 10 us | met, schematic |
 | supply_current | range B, 1.8 V, 27 C | 41.6 uA | | at most 50 uA | met, schematic |
 | vctrl_monotonic (stretch) | five steps across each range, 50 mV | 29.3 mV | 16.4 mV (ff_cold) | at least 0 | met, schematic |
 | model_agreement, model_irr_range_b | | | | | not built, pending |
 | logic_bench, logic_reset, flow_* | | | | | not built, pending |
-| detector_slope (own) | D at 20, 50, 100 mV, 1 MHz | 113 mV | 82 mV (ff_hot, 20 mV) | at least 30 mV | met, schematic |
+| detector_slope (own) | D at 20, 50, 100 mV, 1 MHz | 114 mV | 82 mV (ff_hot, 20 mV) | at least 30 mV | met, schematic |
 | erramp_dc_gain (own) | | 87.3 dB | 86.2 dB (ss_cold) | at least 80 dB | met, schematic |
-| ready_error (own) | each ready edge, 20 mV | 0.003 dB | 0.036 dB (ff_cold) | at most 0.2 dB | met, schematic |
-| amp_ratio_range_a/b (own) | I/Q ratio p-p in the fit window | 5e-5 dB | 1.4e-4 dB (ff_cold) | at most 0.2 dB | met, schematic |
-| settle_range_strong (own) | range B start, 100 mV, through 0.8 MHz | 5.8 us | 12.3 us (ss_hot) | at most 100 us | met, schematic |
+| ready_error (own) | each ready edge, 20 mV | 0.005 dB | 0.033 dB (ff_cold) | at most 0.2 dB | met, schematic |
+| amp_ratio_range_a/b (own) | I/Q ratio p-p in the fit window | 5e-5 dB | 1.3e-4 dB (ss_hot) | at most 0.2 dB | met, schematic |
+| settle_range_strong (own) | range B start, 100 mV, through 0.8 MHz | 5.7 us | 12.1 us (ss_hot) | at most 100 us | met, schematic |
 
 Other figures of the same irr runs, over both ranges and both amplitudes: vctrl at lock 0.69 to
 0.81 V at tt and 0.62 to 1.00 V over the corners, input factor 0.67 to 0.79, phase error at most
-0.29 degrees at tt and 0.96 degrees at ff_cold, 0.8 MHz, and 2f ripple on vctrl at most 3.4 mV peak
-at tt and 5.2 mV at ff_cold, 0.8 MHz, 100 mV.
+0.29 degrees at tt and 0.92 degrees at ff_cold, 0.8 MHz, and 2f ripple on vctrl at most 3.3 mV peak
+at tt and 5.0 mV at ff_cold, 0.8 MHz, 100 mV.
 
 ![IRR over frequency](doc/irr.png)
 ![Lock from power-down](doc/lock.png)
 ![Settling across range changes](doc/settle.png)
 
-The plots are drawn by `doc/plots.py` from the runs above (`make plots` draws them from the last
+The plots are drawn by `doc/plots.py` from that run (`make plots` draws them from the last
 `make test`).
 
 ### Loop gain
@@ -72,11 +71,11 @@ of one VCR device at the lock points of the irr runs, so fc is an estimate from 
 
 | Corner | fu (kHz) | D (mV per neper) | Vov at lock (V) | fc (kHz) |
 |---|---|---|---|---|
-| tt | 158 | 113 to 166 | 0.23 to 0.36 | 50 to 113 |
-| ss_cold | 182 | 126 to 164 | 0.19 to 0.28 | 81 to 158 |
-| ss_hot | 137 | 148 to 153 | 0.37 to 0.61 | 33 to 56 |
-| ff_cold | 199 | 99 to 140 | 0.14 to 0.20 | 100 to 205 |
-| ff_hot | 152 | 82 to 150 | 0.25 to 0.39 | 32 to 91 |
+| tt | 157 | 114 to 165 | 0.23 to 0.36 | 50 to 112 |
+| ss_cold | 181 | 127 to 164 | 0.19 to 0.28 | 81 to 157 |
+| ss_hot | 137 | 149 to 152 | 0.37 to 0.61 | 33 to 55 |
+| ff_cold | 198 | 99 to 140 | 0.14 to 0.20 | 100 to 205 |
+| ff_hot | 152 | 82 to 150 | 0.25 to 0.39 | 32 to 92 |
 
 The error amplifier's fu spreads 1.45 times over the corners and is part of the span. The strong
 end sits above the plan's 120 kHz, because D is about four times the 30 mV floor that the plan

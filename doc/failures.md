@@ -40,4 +40,4 @@ Each entry is a failure met while building leiden-iq, with its cause and the fix
 ## Loop
 
 - **The loop rang at tt.** After hold fell, the amplitude error crossed zero every 10 us and decayed by about a third each half period (about 40 degrees of margin). The error amplifier's input pair, sized for 0.3 mV of offset, loads each detector with about 5 pF, and against 790 kOhm that made a pole near 40 kHz inside a loop that crosses over at 40 to 60 kHz. Each detector now drives its output through a 1 uA nMOS follower, which puts that pole near 800 kHz; a diode under the load resistor keeps the output in the error amplifier's input window. In the settle bench at tt the loop then settles in 6 to 14 us with no ringing.
-- **irr_mismatch reads 13.3 dB worst of 24 samples against 30 dB** (signoff sim irr at tt, 2 MHz, 50 mV, 24 samples; 19 samples under 30 dB). Each detector's output sits on a DC level about 3.7 times its slope, so every 1% of scale mismatch between the I and Q detectors (tails, loads, output mirror, and the two detector current sources of the bias block) becomes about 4% of amplitude error. The fix, taking the zero-signal level out of each detector before the comparison, is open and listed as pending.
+- **irr_mismatch reads 13.4 dB worst of 24 samples against 30 dB** (signoff sim irr at tt, 2 MHz, 50 mV, 24 samples; 19 samples under 30 dB). Each detector's output sits on a DC level about 3.7 times its slope, so every 1% of scale mismatch between the I and Q detectors (tails, loads, output mirror, and the two detector current sources of the bias block) becomes about 4% of amplitude error. The fix, taking the zero-signal level out of each detector before the comparison, is open and listed as pending.
