@@ -38,7 +38,8 @@ Ibfmn ifmn 0 1u
 Ibfhp ifhp 0 1u
 Ibfhn ifhn 0 1u
 
-* detector bias into each ib pin, from its own supply so that idd holds the detector alone
+* detector bias into each ib pin, from its own supply so that idd holds the detector alone;
+* rect is tied to load, the chopper's state between edges
 Iblo vref iblo 1u
 Ibmid vref ibmid 1u
 Ibhi vref ibhi 1u
@@ -58,9 +59,9 @@ Xfmp amp dmp ifmp vdd 0 follower
 Xfmn amn dmn ifmn vdd 0 follower
 Xfhp ahp dhp ifhp vdd 0 follower
 Xfhn ahn dhn ifhn vdd 0 follower
-Xdlo dlp dln outlo iblo vdlo 0 leveldet
-Xdmid dmp dmn outmid ibmid vdmid 0 leveldet
-Xdhi dhp dhn outhi ibhi vdhi 0 leveldet
+Xdlo dlp dln rlo rlo outlo iblo vdlo 0 leveldet
+Xdmid dmp dmn rmid rmid outmid ibmid vdmid 0 leveldet
+Xdhi dhp dhn rhi rhi outhi ibhi vdhi 0 leveldet
 
 * error amplifier input pair on each output
 * four 42/20 lvt devices with the bulk on vdd, as in the error amplifier; source and drain sit at
@@ -94,7 +95,8 @@ meas tran out_hi avg v(outhi) from=30u to=40u
 meas tran out_max max v(outmid) from=35u to=40u
 meas tran out_min min v(outmid) from=35u to=40u
 meas tran idd_mid avg i(vdmid) from=30u to=40u
-let d_mv = 1000*(out_hi - out_lo)/ln(1.1/0.9)
+* the output falls as the amplitude rises
+let d_mv = 1000*(out_lo - out_hi)/ln(1.1/0.9)
 let out_v = out_mid
 let ripple_mv = 1000*(out_max - out_min)/2
 let idd_ua = -1e6*idd_mid

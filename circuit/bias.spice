@@ -1,4 +1,4 @@
-.subckt bias ibias pd vdd vss ib_fip ib_fin ib_fqp ib_fqn ib_err ib_deti ib_detq
+.subckt bias ibias pd vdd vss ib_fip ib_fin ib_fqp ib_fqn ib_err ib_det
 
 * POWER-DOWN INVERTER
 XMi_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -20,10 +20,10 @@ XMerr ib_err ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 XMpn pg ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS SOURCES
-* each detector's output scales with its bias, so a mismatch of ib_deti against ib_detq
-* is an I/Q amplitude error
+* both detectors hang on one line, ib_det, so their tails share one gate voltage and a
+* mismatch of these two units moves both detectors alike
 XMpd pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdi ib_deti pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdq ib_detq pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd1 ib_det pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMd2 ib_det pg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpoff pg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends

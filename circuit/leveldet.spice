@@ -1,4 +1,4 @@
-.subckt leveldet in_p in_n out ib vdd vss
+.subckt leveldet in_p in_n rect load out ib vdd vss
 
 * BIAS
 * every sink is a 0.25 uA unit of two w=1 l=20 devices in series, because the models end at
@@ -29,8 +29,8 @@ XMt7a s1 ib nt7 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=
 XMt7b nt7 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt8a s1 ib nt8 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt8b nt8 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg1a g1_n in_p s1 vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMg1b g1_p in_n s1 vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMg1a g1_n in_p s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMg1b g1_p in_n s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 100 kOhm loads set a gain near 3 with the pole above 10 MHz, and the shared resistor drops
 * the common mode to vdd - 0.6 V, which the rectifier and stage 2 need at ss_cold
 XRl1a c1 g1_n vss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -38,6 +38,8 @@ XRl1b c1 g1_p vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRc1 vdd c1 vss sky130_fd_pr__res_high_po w=0.35 l=250
 
 * GAIN STAGE 2
+* Eight units and 280 kOhm loads settle the stage within about 30 ns of a chopper edge, where
+* four units and 560 kOhm left 40% of the previous channel in the next phase.
 XMu1a s2 ib nu1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu1b nu1 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu2a s2 ib nu2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -46,23 +48,33 @@ XMu3a s2 ib nu3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=
 XMu3b nu3 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu4a s2 ib nu4 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu4b nu4 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 560 kOhm loads give a gain near 6, about 15 for both stages at tt (10 to 24 over the corners)
+XMu5a s2 ib nu5 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu5b nu5 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu6a s2 ib nu6 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu6b nu6 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu7a s2 ib nu7 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu7b nu7 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu8a s2 ib nu8 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu8b nu8 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gain near 6, about 15 for both stages at tt (10 to 24 over the corners)
 XMg2a g2_n g1_p s2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMg2b g2_p g1_n s2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRl2a c2 g2_n vss sky130_fd_pr__res_high_po w=0.35 l=560
-XRl2b c2 g2_p vss sky130_fd_pr__res_high_po w=0.35 l=560
-XRc2 vdd c2 vss sky130_fd_pr__res_high_po w=0.35 l=300
+XRl2a1 c2 nl2a vss sky130_fd_pr__res_high_po w=0.35 l=140
+XRl2a2 nl2a g2_n vss sky130_fd_pr__res_high_po w=0.35 l=140
+XRl2b1 c2 nl2b vss sky130_fd_pr__res_high_po w=0.35 l=140
+XRl2b2 nl2b g2_p vss sky130_fd_pr__res_high_po w=0.35 l=140
+XRc2 vdd c2 vss sky130_fd_pr__res_high_po w=0.35 l=150
 
 * RECTIFIER ON STAGE 1
-* unbalanced pairs, K = 8, cross-coupled; small sides summed on rs, large sides to vdd
+* unbalanced pairs, K = 8, cross-coupled; small sides summed on rect, large sides to vdd
 XMlaa la ib nla vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMlab nla ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMlba lb ib nlb vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMlbb nlb ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMl1 vdd g1_p la vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMl2 rs g1_n la vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl2 rect g1_n la vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMl3 vdd g1_n lb vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMl4 rs g1_p lb vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl4 rect g1_p lb vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * RECTIFIER ON STAGE 2
 XMhaa ha ib nha vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -70,31 +82,37 @@ XMhab nha ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps
 XMhba hb ib nhb vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMhbb nhb ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMh1 vdd g2_p ha vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMh2 rs g2_n ha vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh2 rect g2_n ha vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMh3 vdd g2_n hb vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMh4 rs g2_p hb vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* OUTPUT MIRROR 1:2
-* the source resistors cut the lvt mismatch; more drop leaves the rectifier no headroom at ss_cold
-* rs is the first output pole, set by the mirror gates against the degenerated diode
-XMd rs rs sd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRsd vdd sd vss sky130_fd_pr__res_high_po w=0.35 l=300
-XMo1 dc rs so1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRso1 vdd so1 vss sky130_fd_pr__res_high_po w=0.35 l=300
-XMo2 dc rs so2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRso2 vdd so2 vss sky130_fd_pr__res_high_po w=0.35 l=300
+XMh4 rect g2_p hb vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * OUTPUT LOAD
-* the diode lifts dc by about the buffer's Vgs, so out keeps the 0.2 to 0.65 V window
-* w=2 l=2 runs at eight times the buffer's current density, which makes up for its body effect
-XRo dc nd vss sky130_fd_pr__res_high_po w=0.35 l=790
-XMdl nd nd vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCo dc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* The rectified current reaches the load through the chopper, which exchanges it between the two
+* detectors in step with their inputs. The load is referred to vdd with no mirror, so only
+* Ro and the buffer are left unchopped. 1.5 MOhm of equal 100 um segments gives D near 100 mV
+* per neper and keeps load at vdd - 0.5 V or above, which the small rectifier devices need at ss_cold.
+XRo1 vdd nro1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo2 nro1 nro2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo3 nro2 nro3 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo4 nro3 nro4 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo5 nro4 nro5 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo6 nro5 nro6 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo7 nro6 nro7 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo8 nro7 nro8 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo9 nro8 nro9 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo10 nro9 nro10 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo11 nro10 nro11 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo12 nro11 nro12 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo13 nro12 nro13 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo14 nro13 nro14 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo15 nro14 load vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * OUTPUT BUFFER
-* the error amplifier's input pair is 5 pF; 1 uA of follower puts that pole near 800 kHz,
-* where 790 kOhm alone would put it near 40 kHz, inside the loop
-XMf vdd dc out vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* The buffer is outside the chopper, so its offset reaches the error amplifier whole: 320 um2 of
+* regular-Vt gate hold it near 0.19 mV. Its gate is the load's only capacitor, for the first
+* output pole near 400 kHz, and W/L = 0.8 at 1 uA puts the second, on the error amplifier's
+* 5 pF input pair, near 450 kHz.
+XMf vdd load out vss sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMfs1a out ib nfs1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfs1b nfs1 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfs2a out ib nfs2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -109,6 +127,6 @@ Cw_g1p g1_p vss 5f
 Cw_g1n g1_n vss 5f
 Cw_g2p g2_p vss 5f
 Cw_g2n g2_n vss 5f
-Cw_rs rs vss 10f
-Cw_dc dc vss 5f
+Cw_rect rect vss 10f
+Cw_load load vss 5f
 .ends

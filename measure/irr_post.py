@@ -21,7 +21,10 @@ COLUMNS = {
 
 RECORD_END = 150e-6  # stop time of the irr bench
 WINDOW = 20e-6
-HALVES_LIMIT_DB = 1.0
+# The halves are compared by their error vectors (gain error, phase error in radians), not by IRR in
+# dB: near 60 dB a few hundredths of a percent of wobble is a dB apart, while near the 35 dB rows
+# 1 dB is 0.43 %.
+HALVES_LIMIT = 0.001
 
 
 def amplitude_ratio_pp_db(t, i, q, freq, start, stop):
@@ -66,9 +69,11 @@ def measure():
     half = cycles // 2
     first = quadrature(start, start + half / fin)
     second = quadrature(stop - half / fin, stop)
-    if abs(first.irr_db - second.irr_db) > HALVES_LIMIT_DB:
-        raise RecordError(f"IRR of the window halves disagree ({first.irr_db:.3f} dB, "
-                          f"{second.irr_db:.3f} dB), not settled")
+    difference = math.hypot(first.gain_error - second.gain_error,
+                            first.phase_error - second.phase_error)
+    if difference > HALVES_LIMIT:
+        raise RecordError(f"error vectors of the window halves differ by {100 * difference:.3f} % "
+                          f"(IRR {first.irr_db:.3f} dB, {second.irr_db:.3f} dB), not settled")
 
     # SUPPLY AND CONTROL
     idd = time_mean(*cut(record["idd"]))

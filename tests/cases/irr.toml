@@ -50,8 +50,8 @@ oscillation = { db_pp = 0.4, freq = 190e3 }
 expect.amp_ratio_pp_db = [0.34, 0.40]
 expect.irr_db = [47.0, 51.0]
 
-# Q gain steps at 140 us, the middle of the window: 1 % then 1.08 % (0.67 dB apart), or 1 %
-# then 1.15 % (1.21 dB apart)
+# Q gain steps at 140 us, the middle of the window: 1 % then 1.08 % (error vectors 0.08 % apart),
+# or 1 % then 1.15 % (0.15 % apart)
 [halves_agree]
 gain_error = 0.01
 step = { time = 140e-6, gain = 1.000792 }
@@ -61,6 +61,14 @@ expect.gain_error_pct = [1.02, 1.06]
 gain_error = 0.01
 step = { time = 140e-6, gain = 1.001485 }
 fails = "halves"
+
+# 0.1 % then 0.113 %: the halves are 66.0 and 65.0 dB, over 1 dB apart in IRR, yet only 0.013 %
+# apart in error vector
+[halves_agree_high_irr]
+gain_error = 0.001
+step = { time = 140e-6, gain = 1.00013 }
+expect.gain_error_pct = [0.103, 0.110]
+expect.irr_db = [65.2, 65.8]
 
 # the deck's own names for the inner nodes, in place of its let vectors
 [node_names]
