@@ -4,13 +4,14 @@ BENCH   ?= irr
 CORNER  ?= tt
 AT      ?= range=1 fin=2e6 vin=0.05
 SAMPLES ?= 0
+LAYOUTS := rccr
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 
 # the post scripts run as python3, so the venv goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl sim test pytest signoff plots clean
+.PHONY: all venv rtl layout layout-png sim test pytest signoff plots clean
 
 all: rtl
 
@@ -29,8 +30,22 @@ build/ctrl.vvp: rtl/ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+# LAYOUT
+# magic stays at its prompt after a script error, so it reads /dev/null, and a missing GDS fails
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< \
+		< /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { grep -i error build/layout/$*.log; echo "no $@"; exit 1; }
+
+layout-png: build/layout/rccr.gds
+	$(PYTHON_EXE) layout/png.py $< doc/rccr_layout.png
+
 # ONE BENCH AT ONE CORNER
-sim: rtl venv
+sim: rtl venv layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples $(SAMPLES) $(foreach a,$(AT),--at $(a))
 
 # WHOLE TEST
@@ -39,7 +54,7 @@ test: rtl pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl venv
+signoff: rtl venv layout
 	mkdir -p build
 	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 	@echo "--- signoff/pending"

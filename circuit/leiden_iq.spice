@@ -21,6 +21,13 @@ Xerr det_q det_i vctrl ib_err pd hold vdd vss erramp
 Xbias ibias pd vdd vss ib_fip ib_fin ib_fqp ib_fqn ib_err ib_deti ib_detq bias
 
 * WIRE ESTIMATE
+* The four wires from the drawn network to the followers carry equal estimates, because a load on
+* hp that lp lacks becomes phase error.
+Cw_lpp lp_p vss 10f
+Cw_lpn lp_n vss 10f
+Cw_hpp hp_p vss 10f
+Cw_hpn hp_n vss 10f
+Cw_vc vctrl vss 15f
 Cw_deti det_i vss 10f
 Cw_detq det_q vss 10f
 .ends

@@ -41,3 +41,15 @@ Each entry is a failure met while building leiden-iq, with its cause and the fix
 
 - **The loop rang at tt.** After hold fell, the amplitude error crossed zero every 10 us and decayed by about a third each half period (about 40 degrees of margin). The error amplifier's input pair, sized for 0.3 mV of offset, loads each detector with about 5 pF, and against 790 kOhm that made a pole near 40 kHz inside a loop that crosses over at 40 to 60 kHz. Each detector now drives its output through a 1 uA nMOS follower, which puts that pole near 800 kHz; a diode under the load resistor keeps the output in the error amplifier's input window. In the settle bench at tt the loop then settles in 6 to 14 us with no ringing.
 - **irr_mismatch reads 13.4 dB worst of 24 samples against 30 dB** (signoff sim irr at tt, 2 MHz, 50 mV, 24 samples; 19 samples under 30 dB). Each detector's output sits on a DC level about 3.7 times its slope, so every 1% of scale mismatch between the I and Q detectors (tails, loads, output mirror, and the two detector current sources of the bias block) becomes about 4% of amplitude error. The fix, taking the zero-signal level out of each detector before the comparison, is open and listed as pending.
+
+## RC-CR layout
+
+- **The kit's MIM generator refused the 35 um coupling capacitor units.** It stops at 30 um a side. Cc is six 28.5 um units a side, 9.9 pF as before.
+- **The schematic read 0.25 to 0.32 degrees of small-signal phase error in range B (rccr_ac, schematic, every corner), where under 0.05 was expected.** The floating LP VCR passes its channel charge from node a to lp, which acts as a negative capacitance of about 8 fF across R; the grounded HP VCR has no such term. A 2.2 um MIM across each LP VCR cancels most of it: the schematic now reads 0.035 degrees at most at tt and 0.081 at most over the corners (range A at ss_hot, where the range switch resistance adds its own lag).
+- **The phase depended on which end of a VCR the netlist calls the drain.** The kit's models split the channel charge 40/60 (xpart = 0), and swapping drain and source of the HP units moved the figure by 0.12 degrees. Extraction named the HP units' drain vss where the schematic named it hp, so layout and schematic disagreed before any wire was drawn. The two units of each VCR now name opposite ends their drain, and the layout mirrors the right half of the VCR row, so that extraction names them the same way.
+- **LVS found the VCR terminals on the straps unconnected.** Stacked vias were drawn 0.26 um square, under magic's minimum contact for via2 (0.28 um) and via3 (0.32 um), so the GDS had no cuts there. Vias are drawn at each layer's minimum size.
+- **LVS found range shorted to vdd.** The gate extension of the range inverter's pFET started below its gate contact and touched both source and drain metal. It starts at the contact.
+- **LVS left two C_B units of hp_n without a bottom plate net.** The track for node a in the centre gap was listed for one of its two columns only.
+- **DRC: m2 enclosure of via1 at the switch risers, m5 enclosure of via4 at the strap ends, and met4.5a at the dummy capacitors.** The m2 jogs are 0.4 um tall, the straps reach 0.4 um past their via, and each dummy's top plate and bottom plate strip are joined by one m4 rectangle over the whole unit.
+- **The extracted network read -0.16 to -0.21 degrees in range B.** The sha tracks ran beside the node a tracks while the sla tracks ran alone, so sha carried about 7 fF more than sla, and in range B both float and load hp and lp through C_A. The LP columns now have a vss track where the HP columns have node a, drawn the same way.
+- **The extracted network then read -0.05 to -0.15 degrees at both ranges.** Each top plate's edge coupled about 1 fF to the bottom plates of the next column, which belong to a different net for each branch (lp_p to sha_p, hp_p to sla_n, lp_n to sha_n). A vss track on m3 and m4 in every gap shields them; the extracted figure is now -0.006 to -0.098 degrees over the corners and both ranges.
