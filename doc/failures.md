@@ -40,7 +40,20 @@ Each entry is a failure met while building leiden-iq, with its cause and the fix
 ## Loop
 
 - **The loop rang at tt.** After hold fell, the amplitude error crossed zero every 10 us and decayed by about a third each half period (about 40 degrees of margin). The error amplifier's input pair, sized for 0.3 mV of offset, loads each detector with about 5 pF, and against 790 kOhm that made a pole near 40 kHz inside a loop that crosses over at 40 to 60 kHz. Each detector now drives its output through a 1 uA nMOS follower, which puts that pole near 800 kHz; a diode under the load resistor keeps the output in the error amplifier's input window. In the settle bench at tt the loop then settles in 6 to 14 us with no ringing.
-- **irr_mismatch reads 13.4 dB worst of 24 samples against 30 dB** (signoff sim irr at tt, 2 MHz, 50 mV, 24 samples; 19 samples under 30 dB). Each detector's output sits on a DC level about 3.7 times its slope, so every 1% of scale mismatch between the I and Q detectors (tails, loads, output mirror, and the two detector current sources of the bias block) becomes about 4% of amplitude error. The fix, taking the zero-signal level out of each detector before the comparison, is open and listed as pending.
+- **irr_mismatch read 13.4 dB worst of 24 samples against 30 dB** (signoff sim irr at tt, 2 MHz, 50 mV, 24 samples; 19 samples under 30 dB). Each detector took its own bias from a 2/2 pMOS near weak inversion, and its whole output scaled with that current and sat on a pedestal about 3.7 times its slope. The causes and the three attempts that followed are below.
+
+## Detector matching
+
+The figures of the first two attempts come from a detector pair at equal inputs (two detectors behind real followers, 1 MHz, the error amplifier's input pair as load), with each device's sensitivity taken from a 1 mV gate shift or a 1% resistor change and multiplied by the kit's mismatch sigma. They were run outside the project's benches while designing.
+
+- **Attempt 1, one bias line: still 6.7% sigma of pair amplitude error at 50 mV and 4.5% at 20 mV.** Tying both detectors to one bias line removed the largest term, but the lvt output mirror (3.4% together), the level-shift diode (2.0%) and the lvt buffer (1.5%) were left, and the unbalanced pairs of the first rectifier gave 1.8%, because a pair's offset moves its threshold, and the error it makes is that offset over a threshold of about 75 mV.
+- **Attempt 2, the output path rebuilt: 3.1% at 50 mV and 2.5% at 20 mV; with rectifier pairs and tails four times larger, 1.5% and 2.9%.** The load went to vdd with no mirror and no diode, and the buffer became 80 um2 of regular-Vt gate. The rectifier pairs then dominated. Four times their area halved them at 50 mV but cost bandwidth (D fell to 46 mV per neper at ff_hot, 20 mV), and at 20 mV the first gain stage's offset took over (1.4% per mV). With the error amplifier and the network added, 1.5% to 1.6% sigma at 50 mV leaves the worst of 24 fixed seeds at 31 to 33 dB, and about 3% at 20 mV leaves it near 24 dB: no 2 dB of margin over 30 dB at either level. The detectors are chopped.
+- **Chopping I against Q alone read 17.5% of error with no mismatch at all.** Detector a went from I to Q at one edge and from Q to I at the next, so one load always took the settling after a +90 degree step and the other after a -90 degree step, and the front end, with its slow second stage and peak-detecting rectifier nodes, settles differently after each. Each detector now steps through I, Q, -I and -Q, so every edge is a +90 degree step for both detectors and both loads.
+- **Chopping the detector outputs at the error amplifier would have lost most of the loop gain.** The error would reach the error amplifier modulated at the chopping rate, through the detectors' own output poles near 400 kHz. The rectified currents are exchanged instead, ahead of the load and its poles.
+- **With chopping, 8 samples at 20 mV read 19% sigma in the pair at equal inputs.** The followers' own offsets put a few mV of DC between i_p and i_n, at the detector input where the signal is 9 mV, and that offset travels with its channel through every chopper phase. The detector inputs are AC coupled behind the chopper's 1 pF and 1 MOhm, biased from the mean of the four outputs.
+- **The chopped pair then kept only 36 mV per neper of differential slope at 20 mV, against 70 to 80 of common slope.** 40% of each phase still carried the previous channel, because the second gain stage settled with about 60 ns (560 kOhm against its rectifier's gates). Eight tail units and 280 kOhm loads, the same gain, bring the differential slope to about 60 mV per neper, so that the buffer's and the error amplifier's offsets, which are outside the chopper, cost under 0.7%.
+- **A 1 mV shift of the first pair read 0.7% per mV although chopping should cancel it.** The averages were taken over 8 us, where beats between the chopper's rotation and odd harmonics of the IF had not averaged out; over 60 us the same shift reads 0.01% per mV.
+- **The window-halves check of the irr post script failed two mismatch samples that had settled (54.4 and 52.9 dB, 63.7 and 62.6 dB).** Above 50 dB a few hundredths of a percent of chopping wobble is a dB of IRR. The halves are compared by their error vectors, at most 0.1% apart, which near the 35 dB rows is stricter than the 1 dB it replaces (0.43%).
 
 ## RC-CR layout
 
