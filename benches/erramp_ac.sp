@@ -21,12 +21,19 @@ Lbreak fb inn 1e12
 Cinject inn ac 1
 Vac ac 0 dc 0 ac 1
 
-* load: four VCR gates and the vctrl wire
-XMv1 0 out 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMv2 0 out 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMv3 0 out 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMv4 0 out 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Cw out 0 15f
+* load: the top level's VCR gate filter, four VCRs of two w=0.5 l=5 units each, and the wires
+XRf out vctrl 0 sky130_fd_pr__res_high_po w=0.35 l=500
+XCf vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XMv1 0 vctrl 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMv2 0 vctrl 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMv3 0 vctrl 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMv4 0 vctrl 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMv5 0 vctrl 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMv6 0 vctrl 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMv7 0 vctrl 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMv8 0 vctrl 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Cw_out out 0 10f
+Cw_vctrl vctrl 0 15f
 
 * DUT
 Xdut inp inn out ib pd hold vdd 0 erramp

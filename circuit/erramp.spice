@@ -55,9 +55,12 @@ XM6f out n1 s6 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58
 XR6 s6 vss vss sky130_fd_pr__res_high_po w=0.35 l=105
 
 * COMPENSATION
-* Rz at three times R6 tracks 1/gm of the second stage and keeps the zero in the left half plane
-XRz n1 nz vss sky130_fd_pr__res_high_po w=0.35 l=315
-XCc out nz sky130_fd_pr__cap_mim_m3_1 w=52 l=52
+* Cc of 12.8 pF holds fu to 52 to 81 kHz over the corners, because the strongest amplitude loop
+* (ff_cold, 20 mV) must cross over well below the detectors' delay. Rz at 2.4 times R6 tracks 1/gm of the second stage and
+* puts the zero near 100 kHz by estimate. A larger Rz adds lead there but raises the gain above
+* the zero, and with it the detectors' 2f ripple on vctrl.
+XRz n1 nz vss sky130_fd_pr__res_high_po w=0.35 l=250
+XCc out nz sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 
 * REPLICA BIAS
 * during hold, out is tied to the preset replica and nz to a replica of the second stage, so Cc
@@ -76,8 +79,10 @@ XMbr5 vbal ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 XMbr6 vbal ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PRESET REPLICA
-* one VCR device at 2 uA sits near the lock point at the range centres
-XMq preset preset vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* one VCR of two w=0.5 l=5 units, as in the network, at 2 uA sits near the lock point at the
+* range centres
+XMqa preset preset vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMqb preset preset vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSoutn preset hold out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSoutp preset holdb out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

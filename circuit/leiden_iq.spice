@@ -15,7 +15,14 @@ Xdetq q_p q_n det_q ib_detq vdd vss leveldet
 
 * INTEGRATOR
 * a larger Q amplitude means R is above 1/(wC), so det_q on the positive input raises vctrl
-Xerr det_q det_i vctrl ib_err pd hold vdd vss erramp
+Xerr det_q det_i vint ib_err pd hold vdd vss erramp
+
+* VCR GATE FILTER
+* 500 kOhm and 1 pF with the VCR gates put a pole at 220 to 360 kHz over the corners. It sits
+* outside the error amplifier's feedback and takes the detectors' 2f ripple down 4.5 to 7 times
+* at 1.6 MHz and 13 to 21 times at 4.8 MHz.
+XRf vint vctrl vss sky130_fd_pr__res_high_po w=0.35 l=500
+XCf vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * BIAS
 Xbias ibias pd vdd vss ib_fip ib_fin ib_fqp ib_fqn ib_err ib_deti ib_detq bias
@@ -23,4 +30,5 @@ Xbias ibias pd vdd vss ib_fip ib_fin ib_fqp ib_fqn ib_err ib_deti ib_detq bias
 * WIRE ESTIMATE
 Cw_deti det_i vss 10f
 Cw_detq det_q vss 10f
+Cw_vint vint vss 10f
 .ends

@@ -41,3 +41,8 @@ Each entry is a failure met while building leiden-iq, with its cause and the fix
 
 - **The loop rang at tt.** After hold fell, the amplitude error crossed zero every 10 us and decayed by about a third each half period (about 40 degrees of margin). The error amplifier's input pair, sized for 0.3 mV of offset, loads each detector with about 5 pF, and against 790 kOhm that made a pole near 40 kHz inside a loop that crosses over at 40 to 60 kHz. Each detector now drives its output through a 1 uA nMOS follower, which puts that pole near 800 kHz; a diode under the load resistor keeps the output in the error amplifier's input window. In the settle bench at tt the loop then settles in 6 to 14 us with no ringing.
 - **irr_mismatch reads 13.4 dB worst of 24 samples against 30 dB** (signoff sim irr at tt, 2 MHz, 50 mV, 24 samples; 19 samples under 30 dB). Each detector's output sits on a DC level about 3.7 times its slope, so every 1% of scale mismatch between the I and Q detectors (tails, loads, output mirror, and the two detector current sources of the bias block) becomes about 4% of amplitude error. The fix, taking the zero-signal level out of each detector before the comparison, is open and listed as pending.
+- **The loop overshot 36 to 53% at ff_cold and 16 to 20% at tt, 20 mV** (loopstep, 5% IF step, with the first error amplifier). Tones injected in series with vctrl showed the detectors' response lagging like a delay of 0.4 to 0.5 us with a pole at 210 to 420 kHz, 53 degrees at 200 kHz at ff_cold, 0.8 MHz, 20 mV, and the loop crossed over near 190 kHz there with about 29 degrees of margin. The zero that Rz made gave no lead: the amplifier lagged an integrator at every frequency, by 14 degrees at 200 kHz, while its gain levelled off above 150 kHz. Cc went from 5.4 to 12.8 pF (fu 52 to 81 kHz over the corners), so the strongest loop crosses over below 100 kHz. The overshoot is now at most 11% at every corner.
+- **The detectors' 2f ripple reached vctrl at 5.0 mV** (irr, ff_cold, 0.8 MHz, 100 mV), 3.6% of the VCR overdrive. Above its zero the error amplifier's gain levels off near gm1 (Rz - 1/gm2), whatever Cc is, at -15 dB at 1.6 MHz. A 500 kOhm, 1 pF filter in front of the VCR gates, outside the amplifier's feedback, and Rz lowered from 315 to 250 kOhm bring the gain from the detectors to vctrl at 1.6 MHz to -31 to -36 dB over the corners. The ripple there is 0.66 mV, 0.47% of the overdrive.
+- **Cc of 10.4 pF gave 23% overshoot at ff_cold, 20 mV**, against 10% at 12.8 pF. The strongest loop sits near the amplifier's level gain, so its margin falls fast with loop gain. A model built from the measured detector response and the amplifier's AC response reads about 7 points above the transistor runs, and it gives 32% at 12.8 pF for 25% more loop gain. That leaves room for a moderate change of the detector slope.
+- **The first relock script read a loop held at a rail as relocked within 2 us.** Two mismatch samples ran vctrl to vdd while the IF was off and stayed there with a steady I/Q ratio of -13.6 dB, which is its own final value. The script fails when vctrl ends within 0.3 V of a rail.
+- **Relock after the IF gap is slow or missing in most mismatch samples** (relock at tt, 20 mV, 8 samples). With no IF the detectors' zero-signal mismatch (34 mV in range A, sample 1) runs vctrl to a rail, and n1 winds up by about 0.4 V. Unwinding it through the second stage's gate capacitance and Cc takes about 25 us before vctrl moves, about twice as long as with the first 5.4 pF by estimate. Range A relocks in 10 to 82 us in six samples and stays at vdd in two; range B relocks in 14 to 37 us in three, has not settled 110 us after the IF returns in three, and stays at vdd in two. The nominal circuit relocks in 0.7 to 5.8 us at every corner. Matched detectors remove most of the drive to the rail; a clamp on n1 would shorten the unwinding. The row is open.
