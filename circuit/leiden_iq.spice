@@ -19,7 +19,14 @@ Xdetb db_p db_n rect_b load_q det_q ib_det vdd vss leveldet
 * INTEGRATOR
 * a detector's output falls as its amplitude rises, and a larger Q amplitude means R is above
 * 1/(wC), so det_i on the positive input raises vctrl
-Xerr det_i det_q vctrl ib_err pd hold vdd vss erramp
+Xerr det_i det_q vint ib_err pd hold vdd vss erramp
+
+* VCR GATE FILTER
+* 500 kOhm and 1 pF with the VCR gates put a pole at 220 to 360 kHz over the corners. It sits
+* outside the error amplifier's feedback and takes the detectors' 2f ripple down 4.5 to 7 times
+* at 1.6 MHz and 13 to 21 times at 4.8 MHz.
+XRf vint vctrl vss sky130_fd_pr__res_high_po w=0.35 l=500
+XCf vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * BIAS
 Xbias ibias pd vdd vss ib_fip ib_fin ib_fqp ib_fqn ib_err ib_det bias
@@ -38,4 +45,5 @@ Cw_recta rect_a vss 20f
 Cw_rectb rect_b vss 20f
 Cw_loadi load_i vss 20f
 Cw_loadq load_q vss 20f
+Cw_vint vint vss 10f
 .ends
