@@ -1,5 +1,6 @@
 SHELL   := /bin/bash
 CONFIG  := signoff/leiden_iq.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH   ?= irr
 CORNER  ?= tt
 AT      ?= range=1 fin=2e6 vin=0.05
@@ -54,11 +55,16 @@ test: rtl pytest signoff
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs even when one fails; the target fails if any ended in FAIL or ERROR.
 signoff: rtl venv layout
 	mkdir -p build
-	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
-	@echo "--- signoff/pending"
-	@cat signoff/pending
+	status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config 2>&1 | tee build/signoff.$$name.log; \
+		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; \
+	echo "--- signoff/pending"; cat signoff/pending; \
+	exit $$status
 
 # DATASHEET PLOTS
 plots: venv

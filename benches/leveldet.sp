@@ -38,8 +38,7 @@ Ibfmn ifmn 0 1u
 Ibfhp ifhp 0 1u
 Ibfhn ifhn 0 1u
 
-* detector bias into each ib pin, from its own supply so that idd holds the detector alone;
-* rect is tied to load, the chopper's state between edges
+* detector bias into each ib pin, from its own supply so that idd holds the detector alone
 Iblo vref iblo 1u
 Ibmid vref ibmid 1u
 Ibhi vref ibhi 1u
@@ -59,9 +58,9 @@ Xfmp amp dmp ifmp vdd 0 follower
 Xfmn amn dmn ifmn vdd 0 follower
 Xfhp ahp dhp ifhp vdd 0 follower
 Xfhn ahn dhn ifhn vdd 0 follower
-Xdlo dlp dln rlo rlo outlo iblo vdlo 0 leveldet
-Xdmid dmp dmn rmid rmid outmid ibmid vdmid 0 leveldet
-Xdhi dhp dhn rhi rhi outhi ibhi vdhi 0 leveldet
+Xdlo dlp dln outlo iblo vdlo 0 leveldet
+Xdmid dmp dmn outmid ibmid vdmid 0 leveldet
+Xdhi dhp dhn outhi ibhi vdhi 0 leveldet
 
 * error amplifier input pair on each output
 * four 42/20 lvt devices with the bulk on vdd, as in the error amplifier; source and drain sit at

@@ -33,15 +33,6 @@ Xipd pdb 0 0 vdig vdig pd sky130_fd_sc_hd__inv_1
 Xihold holdb 0 0 vdig vdig hold sky130_fd_sc_hd__inv_1
 Xirange rangeb 0 0 vdig vdig rng sky130_fd_sc_hd__inv_1
 
-* chopper phases as the sequencer makes them, 187.5 ns each in turn from power-down release
-Vchop0b chop0b 0 pulse({vdd} 0 {t_pd} 1n 1n 186.5n 750n)
-Vchop1b chop1b 0 pulse({vdd} 0 {t_pd+187.5n} 1n 1n 186.5n 750n)
-Vchop2b chop2b 0 pulse({vdd} 0 {t_pd+375n} 1n 1n 186.5n 750n)
-Vchop3b chop3b 0 pulse({vdd} 0 {t_pd+562.5n} 1n 1n 186.5n 750n)
-Xichop0 chop0b 0 0 vdig vdig chop0 sky130_fd_sc_hd__inv_1
-Xichop1 chop1b 0 0 vdig vdig chop1 sky130_fd_sc_hd__inv_1
-Xichop2 chop2b 0 0 vdig vdig chop2 sky130_fd_sc_hd__inv_1
-Xichop3 chop3b 0 0 vdig vdig chop3 sky130_fd_sc_hd__inv_1
 
 * loads
 Cip i_p 0 1p
@@ -51,7 +42,7 @@ Cqn q_n 0 1p
 
 * DUT
 .include $ROOT/circuit/leiden_iq.spice
-Xdut in_p in_n i_p i_n q_p q_n ibias pd hold rng chop0 chop1 chop2 chop3 vdd 0 leiden_iq
+Xdut in_p in_n i_p i_n q_p q_n ibias pd hold rng vdd 0 leiden_iq
 
 * MEASURE
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.vctrl)

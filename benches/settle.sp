@@ -43,7 +43,7 @@ Aadc [rst_n en range_sel] [rst_n_d en_d range_sel_d] adc
 * d_cosim takes the module's inputs and outputs in declaration order. The outputs lag by 20 ns,
 * twice the longest time step, so that no output event falls inside a step already taken. With
 * the default 1 ns, ngspice steps back behind Icarus, which cannot follow (time reversal).
-Actrl [clk_d rst_n_d en_d range_sel_d] [pd_d hold_d ~rangeb_d ready_d ~chop3b_d ~chop2b_d ~chop1b_d ~chop0b_d] ctrl
+Actrl [clk_d rst_n_d en_d range_sel_d] [pd_d hold_d ~rangeb_d ready_d] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"] delay=20n
 
 * The operating point is solved before Icarus has run, while every output of ctrl reads 0. These
@@ -52,17 +52,13 @@ Actrl [clk_d rst_n_d en_d range_sel_d] [pd_d hold_d ~rangeb_d ready_d ~chop3b_d 
 Alpd pd_d rst_n_d null null null pdb_d latch
 Alhold hold_d rst_n_d null null null holdb_d latch
 .model latch d_dlatch ic=1 data_delay=1p enable_delay=1p rise_delay=1p fall_delay=1p
-Adac [pdb_d holdb_d rangeb_d ready_d chop0b_d chop1b_d chop2b_d chop3b_d] [pdb holdb rangeb ready chop0b chop1b chop2b chop3b] dac
+Adac [pdb_d holdb_d rangeb_d ready_d] [pdb holdb rangeb ready] dac
 .model dac dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 
 * digital pins through kit inverters on their own supply
 Xipd pdb 0 0 vdig vdig pd sky130_fd_sc_hd__inv_1
 Xihold holdb 0 0 vdig vdig hold sky130_fd_sc_hd__inv_1
 Xirange rangeb 0 0 vdig vdig range sky130_fd_sc_hd__inv_1
-Xichop0 chop0b 0 0 vdig vdig chop0 sky130_fd_sc_hd__inv_1
-Xichop1 chop1b 0 0 vdig vdig chop1 sky130_fd_sc_hd__inv_1
-Xichop2 chop2b 0 0 vdig vdig chop2 sky130_fd_sc_hd__inv_1
-Xichop3 chop3b 0 0 vdig vdig chop3 sky130_fd_sc_hd__inv_1
 
 * loads
 Cip i_p 0 1p
@@ -72,7 +68,7 @@ Cqn q_n 0 1p
 
 * DUT
 .include $ROOT/circuit/leiden_iq.spice
-Xdut in_p in_n i_p i_n q_p q_n ibias pd hold range chop0 chop1 chop2 chop3 vdd_ip 0 leiden_iq
+Xdut in_p in_n i_p i_n q_p q_n ibias pd hold range vdd_ip 0 leiden_iq
 
 * MEASURE
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(ready) v(xdut.vctrl)

@@ -1,4 +1,4 @@
-.subckt leiden_iq in_p in_n i_p i_n q_p q_n ibias pd hold range chop0 chop1 chop2 chop3 vdd vss
+.subckt leiden_iq in_p in_n i_p i_n q_p q_n ibias pd hold range vdd vss
 
 * RC-CR NETWORK
 Xrccr in_p in_n lp_p lp_n hp_p hp_n vctrl range vdd vss rccr
@@ -10,11 +10,9 @@ Xfqp hp_p q_p ib_fqp vdd vss follower
 Xfqn hp_n q_n ib_fqn vdd vss follower
 
 * LEVEL DETECTORS
-* detector a carries the I load and b the Q load; the chopper moves each front end through
-* I, Q, -I and -Q and steers its rectified current to the load of the channel it sees
-Xchop i_p i_n q_p q_n da_p da_n db_p db_n rect_a rect_b load_i load_q chop0 chop1 chop2 chop3 vdd vss chop
-Xdeta da_p da_n rect_a load_i det_i ib_det vdd vss leveldet
-Xdetb db_p db_n rect_b load_q det_q ib_det vdd vss leveldet
+* both detectors hang on one bias line, so their tails share one gate voltage
+Xdeti i_p i_n det_i ib_det vdd vss leveldet
+Xdetq q_p q_n det_q ib_det vdd vss leveldet
 
 * INTEGRATOR
 * a detector's output falls as its amplitude rises, and a larger Q amplitude means R is above
@@ -41,9 +39,5 @@ Cw_hpn hp_n vss 10f
 Cw_vc vctrl vss 15f
 Cw_deti det_i vss 10f
 Cw_detq det_q vss 10f
-Cw_recta rect_a vss 20f
-Cw_rectb rect_b vss 20f
-Cw_loadi load_i vss 20f
-Cw_loadq load_q vss 20f
 Cw_vint vint vss 10f
 .ends

@@ -1,4 +1,15 @@
-.subckt leveldet in_p in_n rect load out ib vdd vss
+.subckt leveldet in_p in_n out ib vdd vss
+
+* INPUT COUPLING
+* The followers' own offsets put a few mV of DC between in_p and in_n, where the signal is 9 mV at
+* 20 mV in, and the detector reads an input offset nearly as an amplitude error (1.4% per mV at
+* 20 mV). 1 pF and 1 MOhm put the corner near 160 kHz, and cm is the mean of the two inputs.
+XCap in_p ac_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCan in_n ac_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XRtp in_p cm vss sky130_fd_pr__res_high_po w=0.35 l=1000
+XRtn in_n cm vss sky130_fd_pr__res_high_po w=0.35 l=1000
+XRbp ac_p cm vss sky130_fd_pr__res_high_po w=0.35 l=1000
+XRbn ac_n cm vss sky130_fd_pr__res_high_po w=0.35 l=1000
 
 * BIAS
 * every sink is a 0.25 uA unit of two w=1 l=20 devices in series, because the models end at
@@ -29,17 +40,16 @@ XMt7a s1 ib nt7 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=
 XMt7b nt7 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt8a s1 ib nt8 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt8b nt8 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg1a g1_n in_p s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMg1b g1_p in_n s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 80 um2 a side holds the pair's offset near 0.4 mV; W/L = 20 keeps it in weak inversion
+XMg1a g1_n ac_p s1 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMg1b g1_p ac_n s1 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * 100 kOhm loads set a gain near 3 with the pole above 10 MHz, and the shared resistor drops
 * the common mode to vdd - 0.6 V, which the rectifier and stage 2 need at ss_cold
-XRl1a c1 g1_n vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRl1b c1 g1_p vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRl1a c1 g1_n vss sky130_fd_pr__res_high_po w=0.35 l=120
+XRl1b c1 g1_p vss sky130_fd_pr__res_high_po w=0.35 l=120
 XRc1 vdd c1 vss sky130_fd_pr__res_high_po w=0.35 l=250
 
 * GAIN STAGE 2
-* Eight units and 280 kOhm loads settle the stage within about 30 ns of a chopper edge, where
-* four units and 560 kOhm left 40% of the previous channel in the next phase.
 XMu1a s2 ib nu1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu1b nu1 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu2a s2 ib nu2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,63 +66,56 @@ XMu7a s2 ib nu7 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=
 XMu7b nu7 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu8a s2 ib nu8 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu8b nu8 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* gain near 6, about 15 for both stages at tt (10 to 24 over the corners)
+* 280 kOhm loads give a gain near 6, about 15 for both stages at tt (10 to 24 over the corners),
+* with the stage's pole above 10 MHz against the rectifier gates
 XMg2a g2_n g1_p s2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMg2b g2_p g1_n s2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRl2a1 c2 nl2a vss sky130_fd_pr__res_high_po w=0.35 l=140
-XRl2a2 nl2a g2_n vss sky130_fd_pr__res_high_po w=0.35 l=140
-XRl2b1 c2 nl2b vss sky130_fd_pr__res_high_po w=0.35 l=140
-XRl2b2 nl2b g2_p vss sky130_fd_pr__res_high_po w=0.35 l=140
+XRl2a c2 g2_n vss sky130_fd_pr__res_high_po w=0.35 l=280
+XRl2b c2 g2_p vss sky130_fd_pr__res_high_po w=0.35 l=280
 XRc2 vdd c2 vss sky130_fd_pr__res_high_po w=0.35 l=150
 
 * RECTIFIER ON STAGE 1
-* unbalanced pairs, K = 8, cross-coupled; small sides summed on rect, large sides to vdd
-XMlaa la ib nla vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlab nla ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlba lb ib nlb vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlbb nlb ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMl1 vdd g1_p la vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMl2 rect g1_n la vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMl3 vdd g1_n lb vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMl4 rect g1_p lb vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* unbalanced pairs, K = 8, cross-coupled; small sides summed on rs, large sides to vdd
+* A pair's offset moves its threshold of about 75 mV, so the pairs carry 32 and 64 um2 of gate, and
+* each tail is a stack of four 2/20 devices, the W/L of the bias units at four times their area.
+XMlaa la ib nla vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlab nla ib nla2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlac nla2 ib nla3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlad nla3 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlba lb ib nlb vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlbb nlb ib nlb2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlbc nlb2 ib nlb3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlbd nlb3 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMl1 vdd g1_p la vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMl2 rs g1_n la vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl3 vdd g1_n lb vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMl4 rs g1_p lb vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * RECTIFIER ON STAGE 2
-XMhaa ha ib nha vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMhab nha ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMhba hb ib nhb vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMhbb nhb ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMh1 vdd g2_p ha vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMh2 rect g2_n ha vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMh3 vdd g2_n hb vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMh4 rect g2_p hb vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhaa ha ib nha vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhab nha ib nha2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhac nha2 ib nha3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhad nha3 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhba hb ib nhb vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhbb nhb ib nhb2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhbc nhb2 ib nhb3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhbd nhb3 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMh1 vdd g2_p ha vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMh2 rs g2_n ha vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMh3 vdd g2_n hb vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMh4 rs g2_p hb vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT LOAD
-* The rectified current reaches the load through the chopper, which exchanges it between the two
-* detectors in step with their inputs. The load is referred to vdd with no mirror, so only
-* Ro and the buffer are left unchopped. 1.5 MOhm of equal 100 um segments gives D near 100 mV
-* per neper and keeps load at vdd - 0.5 V or above, which the small rectifier devices need at ss_cold.
-XRo1 vdd nro1 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRo2 nro1 nro2 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRo3 nro2 nro3 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRo4 nro3 nro4 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRo5 nro4 nro5 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRo6 nro5 nro6 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRo7 nro6 nro7 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRo8 nro7 nro8 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRo9 nro8 nro9 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRo10 nro9 nro10 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRo11 nro10 nro11 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRo12 nro11 nro12 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRo13 nro12 nro13 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRo14 nro13 nro14 vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRo15 nro14 load vss sky130_fd_pr__res_high_po w=0.35 l=100
+* Referred to vdd with no mirror, so scale mismatch comes from Ro and the tails alone. 1.3 MOhm
+* gives D near 100 mV per neper and keeps rs at vdd - 0.5 V or above, which the small rectifier
+* devices need at ss_cold. It is drawn as equal straight segments, which LVS merges.
+XRo vdd rs vss sky130_fd_pr__res_high_po w=0.35 l=1300
 
 * OUTPUT BUFFER
-* The buffer is outside the chopper, so its offset reaches the error amplifier whole: 320 um2 of
-* regular-Vt gate hold it near 0.19 mV. Its gate is the load's only capacitor, for the first
-* output pole near 400 kHz, and W/L = 0.8 at 1 uA puts the second, on the error amplifier's
-* 5 pF input pair, near 450 kHz.
-XMf vdd load out vss sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The buffer's offset reaches the error amplifier whole: 320 um2 of regular-Vt gate hold it near
+* 0.19 mV. Its gate is the load's only capacitor, for the first output pole near 400 kHz, and
+* W/L = 0.8 at 1 uA puts the second, on the error amplifier's 5 pF input pair, near 450 kHz.
+XMf vdd rs out vss sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMfs1a out ib nfs1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfs1b nfs1 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfs2a out ib nfs2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -127,6 +130,7 @@ Cw_g1p g1_p vss 5f
 Cw_g1n g1_n vss 5f
 Cw_g2p g2_p vss 5f
 Cw_g2n g2_n vss 5f
-Cw_rect rect vss 10f
-Cw_load load vss 5f
+Cw_rs rs vss 10f
+Cw_acp ac_p vss 5f
+Cw_acn ac_n vss 5f
 .ends

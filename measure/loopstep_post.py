@@ -14,7 +14,7 @@ COLUMNS = {
 PARAMETERS = ("t_step", "t_stop", "f_before", "f_after")
 LOCKED_SPAN = 5e-6  # before the step, the initial value
 FINAL_SPAN = 10e-6  # at the end of the record, the final value
-SPREAD_LIMIT = 0.05  # of the step, within each of those spans
+DRIFT_LIMIT = 0.05  # of the step, over each of those spans
 MIN_STEP = 1e-3  # V
 BAND = 0.1  # of the step, for the settling time
 
@@ -35,12 +35,23 @@ def half_period_means(t, v, freq, start, stop):
     return ends - width / 2, means
 
 
+def drift(centres, means):
+    """Change of a straight line fitted to the means over their span.
+
+    A fit, not the spread, so that ripple which half-period means do not remove (a beat of the
+    IF with anything else on vctrl) does not read as an unsettled loop.
+    """
+    slope = np.polyfit(centres, means, 1)[0]
+    return float(slope * (centres[-1] - centres[0]))
+
+
 def step_response(t, vctrl, t_step, f_before, f_after):
     """Initial value, final value and the normalised response after the step, with its times."""
     # before the step the windows end on the step itself
     width_before = 0.5 / f_before
     count_before = int(math.floor(LOCKED_SPAN / width_before * (1 + 1e-9)))
-    _, before = half_period_means(t, vctrl, f_before, t_step - count_before * width_before, t_step)
+    centres_before, before = half_period_means(t, vctrl, f_before,
+                                               t_step - count_before * width_before, t_step)
     centres, after = half_period_means(t, vctrl, f_after, t_step, t[-1])
     final_windows = centres > centres[-1] + 0.25 / f_after - FINAL_SPAN
 
@@ -50,11 +61,13 @@ def step_response(t, vctrl, t_step, f_before, f_after):
     if abs(step) < MIN_STEP:
         raise RecordError(f"vctrl steps by {step * 1e3:.3g} mV, too small to measure "
                           f"(at least {MIN_STEP * 1e3:g} mV)")
-    if np.ptp(before) > SPREAD_LIMIT * abs(step):
-        raise RecordError(f"vctrl moves {np.ptp(before) * 1e3:.3g} mV in the "
+    moved = drift(centres_before, before)
+    if abs(moved) > DRIFT_LIMIT * abs(step):
+        raise RecordError(f"vctrl moves {moved * 1e3:.3g} mV in the "
                           f"{LOCKED_SPAN * 1e6:g} us before the step, not locked")
-    if np.ptp(after[final_windows]) > SPREAD_LIMIT * abs(step):
-        raise RecordError(f"vctrl moves {np.ptp(after[final_windows]) * 1e3:.3g} mV in the last "
+    moved = drift(centres[final_windows], after[final_windows])
+    if abs(moved) > DRIFT_LIMIT * abs(step):
+        raise RecordError(f"vctrl moves {moved * 1e3:.3g} mV in the last "
                           f"{FINAL_SPAN * 1e6:g} us, not settled")
     return initial, final, centres - t_step, (after - initial) / step
 

@@ -3,8 +3,7 @@
 
 module ctrl #(
     parameter int HOLD_CYCLES  = 160,  // 10 us at 16 MHz
-    parameter int READY_CYCLES = 1600, // 100 us at 16 MHz
-    parameter int CHOP_CYCLES  = 3     // each chopper phase lasts 187.5 ns
+    parameter int READY_CYCLES = 1600  // 100 us at 16 MHz
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -13,8 +12,7 @@ module ctrl #(
     output logic pd,
     output logic hold,
     output logic range,
-    output logic ready,
-    output logic [3:0] chop
+    output logic ready
 );
 
     localparam int WIDTH = $clog2(READY_CYCLES + 1);
@@ -27,7 +25,6 @@ module ctrl #(
     logic             restart;
     logic             hold_q;
     logic             ready_q;
-    logic [1:0]       chop_count; // edges in the present chopper phase
 
     // COUNT
     assign restart    = !running || range_sel != range;
@@ -56,27 +53,6 @@ module ctrl #(
                 if (count_next == HOLD_COUNT) hold_q <= 1'b0;
                 ready_q <= count_next == READY_COUNT;
             end
-        end
-    end
-
-    // CHOPPER PHASES
-    // One-hot ring, advanced every CHOP_CYCLES edges while enabled and cleared in power-down.
-    // Each phase is a register output, so the analog switches see no decoding glitch.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            chop_count <= '0;
-            chop       <= '0;
-        end else if (!en) begin
-            chop_count <= '0;
-            chop       <= '0;
-        end else if (chop == '0) begin
-            chop_count <= '0;
-            chop       <= 4'b0001;
-        end else if (chop_count == 2'(CHOP_CYCLES - 1)) begin
-            chop_count <= '0;
-            chop       <= {chop[2:0], chop[3]};
-        end else begin
-            chop_count <= chop_count + 1'b1;
         end
     end
 

@@ -80,6 +80,8 @@ def loopstep_record(folder, case):
     vctrl = (0.62 + step * response_shape(case["response"])(t - t_step)
              + case.get("ripple_mv", 3.0) * 1e-3 * np.sin(2 * phase + 0.3)
              + case.get("drift_mv_per_us", 0.0) * 1e-3 * (t - t_step) * 1e6 * (t < t_step))
+    if "beat" in case:
+        vctrl = vctrl + case["beat"]["mv"] * 1e-3 * np.sin(2 * math.pi * case["beat"]["freq"] * t)
 
     columns = {"time": t, "v(i_p)": 0.9 + 0 * t, "v(i_n)": 0.9 + 0 * t, "v(q_p)": 0.9 + 0 * t,
                "v(q_n)": 0.9 + 0 * t, "vctrl": vctrl}

@@ -61,6 +61,15 @@ rename = { "vctrl" = "v(xdut.vctrl)" }
 response = { shape = "second order", zeta = 0.4, freq = 50e3 }
 expect.overshoot_pct = [24.8, 26.0]
 
+# a settled loop with 0.35 mV of ripple at 0.59 MHz, which half-period means at 1.68 MHz keep
+[settled_with_beat]
+f_before = 1.6e6
+ripple_mv = 1.0
+beat = { mv = 0.35, freq = 0.59e6 }
+response = { shape = "second order", zeta = 0.6, freq = 80e3 }
+expect.overshoot_pct = [8.0, 15.5]
+expect.step_mv = [6.9, 7.1]
+
 [step_too_small]
 step_mv = 0.5
 response = { shape = "exponential", tau = 2e-6 }

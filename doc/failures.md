@@ -59,6 +59,7 @@ The figures of the first two attempts come from a detector pair at equal inputs 
 - **The chopped pair then kept only 36 mV per neper of differential slope at 20 mV, against 70 to 80 of common slope.** 40% of each phase still carried the previous channel, because the second gain stage settled with about 60 ns (560 kOhm against its rectifier's gates). Eight tail units and 280 kOhm loads, the same gain, bring the differential slope to about 60 mV per neper, so that the buffer's and the error amplifier's offsets, which are outside the chopper, cost under 0.7%.
 - **A 1 mV shift of the first pair read 0.7% per mV although chopping should cancel it.** The averages were taken over 8 us, where beats between the chopper's rotation and odd harmonics of the IF had not averaged out; over 60 us the same shift reads 0.01% per mV.
 - **The window-halves check of the irr post script failed two mismatch samples that had settled (54.4 and 52.9 dB, 63.7 and 62.6 dB).** Above 50 dB a few hundredths of a percent of chopping wobble is a dB of IRR. The halves are compared by their error vectors, at most 0.1% apart, which near the 35 dB rows is stricter than the 1 dB it replaces (0.43%).
+- **Attempt 3, the chopped detectors: 30.2 dB at tt, 0.889 MHz, 100 mV (gain error 6.2%), and settling that missed 100 us at ss_hot.** (signoff sim irr at tt, range 0, fin 0.8889e6, vin 0.1.) Every chopper edge makes both front ends settle after a 90 degree step of their input, 5.33 million times a second, and what each load collects from that settling depends on the IF phase at the edge. The rectified I and Q carry their 2f, 6f and 10f in antiphase, so the load difference aliases them against the edge rate: wherever (4k + 2) times the IF is a multiple of 5.33 MHz (0.889 and 1.067 MHz in range A, 1.6 and 1.778 MHz in range B) the error is DC, and near those IFs vctrl beats (2.4 mV at 0.29 MHz at 0.84 MHz, ff_cold). The settling after each edge also kept the differential slope at 25 to 42 mV per neper at ss_hot, 2.4 MHz, so that the enable settling there ended 0.47 dB off at 111 us even with a faster second stage, and every chopped bench took 2 to 3 times the CPU time (1.75 s against 0.8 s of analysis per us of irr at tt). No chopping rate from 16 MHz avoids both the aliases and the rotation's own odd harmonics across the two ranges. The detectors are static again, with the matching of attempt 2, the AC-coupled inputs, and the larger buffer.
 
 ## RC-CR layout
 
