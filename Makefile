@@ -12,7 +12,7 @@ PYTHON  := $(VENV)/bin/python
 # the post scripts run as python3, so the venv goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout layout-png sim test pytest signoff plots clean
+.PHONY: all venv rtl layout layout-png sim test pytest signoff crossings plots clean
 
 all: rtl
 
@@ -65,6 +65,26 @@ signoff: rtl venv layout
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# CROSSINGS
+# Each block's shortest bench at the crossings of the specification's ranges that the sign-off
+# corners leave out, outside CI; doc/crossings.md is written from what signoff sim prints.
+CROSSINGS := ss_hv_hot ff_lv_cold ss_rc_low ff_rc_high
+CROSSING_RUNS := "rccr_ac range=0" "rccr_ac range=1" "leveldet vin=0.02" "leveldet vin=0.1" \
+	"erramp_ac" "startup" "irr range=1 fin=2.4e6 vin=0.02" "irr range=0 fin=0.8e6 vin=0.1"
+
+crossings: rtl venv layout
+	mkdir -p build/crossings
+	{ echo "# Crossings"; echo; \
+	  echo "Written by make crossings from the output of signoff sim, one bench of each block at each"; \
+	  echo "crossing of crossings/crossings.toml, on the extracted layouts where a block is drawn."; \
+	  for corner in $(CROSSINGS); do for run in $(CROSSING_RUNS); do \
+	    set -- $$run; bench=$$1; shift; \
+	    echo; echo "## $$corner, $$bench $$*"; echo; \
+	    signoff sim crossings/crossings.toml $$bench --corner $$corner --samples 0 \
+	      $$(for a in $$*; do echo --at $$a; done) --out build/crossings/$$corner.$$bench.$$(echo $$* | tr ' =' '_-') 2>&1 \
+	      | grep -v '^Not a sign-off' | sed 's/^/    /'; \
+	  done; done; } > doc/crossings.md
 
 # DATASHEET PLOTS
 plots: venv

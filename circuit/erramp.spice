@@ -55,12 +55,13 @@ XM6f out n1 s6 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58
 XR6 s6 vss vss sky130_fd_pr__res_high_po w=0.35 l=105
 
 * COMPENSATION
-* Cc of 12.8 pF holds fu to 52 to 81 kHz over the corners, because the strongest amplitude loop
-* (ff_cold, 20 mV) must cross over well below the detectors' delay. Rz at 2.4 times R6 tracks 1/gm of the second stage and
+* Cc of 11.6 pF sets the amplitude loop between its two ends: the strongest loop (ff_cold,
+* 0.8 MHz) must cross over well below the detectors' delay, and the weakest (ss_hot, 2.4 MHz,
+* 20 mV) must still settle within 100 us. Rz at 2.4 times R6 tracks 1/gm of the second stage and
 * puts the zero near 100 kHz by estimate. A larger Rz adds lead there but raises the gain above
 * the zero, and with it the detectors' 2f ripple on vctrl.
 XRz n1 nz vss sky130_fd_pr__res_high_po w=0.35 l=250
-XCc out nz sky130_fd_pr__cap_mim_m3_1 w=80 l=80
+XCc out nz sky130_fd_pr__cap_mim_m3_1 w=76 l=76
 
 * REPLICA BIAS
 * during hold, out is tied to the preset replica and nz to a replica of the second stage, so Cc
