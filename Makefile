@@ -12,7 +12,7 @@ PYTHON  := $(VENV)/bin/python
 # the post scripts run as python3, so the venv goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout layout-png sim test pytest signoff crossings plots clean
+.PHONY: all venv rtl layout layout-png sim test pytest signoff crossings budget plots clean
 
 all: rtl
 
@@ -85,6 +85,16 @@ crossings: rtl venv layout
 	      $$(for a in $$*; do echo --at $$a; done) --out build/crossings/$$corner.$$bench.$$(echo $$* | tr ' =' '_-') 2>&1 \
 	      | grep -v '^Not a sign-off' | sed 's/^/    /'; \
 	  done; done; } > doc/crossings.md
+
+# MISMATCH BUDGET
+# The detector pair's contributors at 20 and 50 mV, outside CI; each run leaves its per-device
+# table in budget.txt of its folder.
+budget: rtl venv layout
+	for vin in 0.02 0.05; do \
+		signoff sim crossings/crossings.toml budget --corner tt --samples 0 --at vin=$$vin \
+			--out build/budget/$$vin || exit 1; \
+		cat build/budget/$$vin/spec/budget/*/budget.txt; \
+	done
 
 # DATASHEET PLOTS
 plots: venv

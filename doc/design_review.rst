@@ -3,7 +3,8 @@ Design review
 
 The plan was read by reviewers who had no part in it. They worked concrete cases through it by hand
 from the kit's model parameters, without simulation, and reported only faults that they could show.
-The plan was then fixed. A second reading of the plan and the specification added cases 11 to 13.
+The plan was then fixed. A second reading of the plan and the specification added cases 11 to 13,
+and a review of the whole first landing added cases 14 to 20.
 The fifth column names the bench or row of signoff/leiden_iq.toml that covers each finding, and the
 state column says whether that coverage runs today.
 
@@ -109,8 +110,9 @@ state column says whether that coverage runs today.
      - serious
      - irr.sp and settle.sp instantiate the extracted rccr and leveldet at every corner and fail if
        either is missing; only the mismatch run stays on the schematic.
-     - layout is not built yet; the rule stands in the pending list
-     - open
+     - every bench of signoff/leiden_iq.toml on the layouts of rccr and leveldet (parasitics c);
+       row rccr_phase of the network's own configuration
+     - runs
    * - 13
      - The range-change bench tested only the direction that ends in the faster loop. The reverse
        step, bottom edge of one range to top edge of the other, ends at the highest overdrive.
@@ -118,4 +120,59 @@ state column says whether that coverage runs today.
      - The settle bench steps back again after the first change, and range_us is the slower of the
        two directions.
      - settle_range
+     - runs
+   * - 14
+     - The 24 mismatch samples locked with gain errors of -22% to +31% (13.4 dB worst). Each detector
+       took its own bias, its whole output scaled with it from a pedestal 3.7 times its slope, and
+       lvt mirror, level-shift diode and buffer put their offsets on the output.
+     - serious
+     - One bias line for both detectors; the load on vdd with no mirror or diode; a 320 um2
+       regular-Vt buffer; AC-coupled inputs; rectifier pairs at twice and their tails at four times
+       the first area. Chopping was built and dropped (doc/failures.md, attempt 3). The budget is in
+       the README.
+     - irr_mismatch (24 samples, 50 mV); make budget
+     - runs
+   * - 15
+     - Rz above the second stage's 1/gm made the error amplifier an integrator only to a few hundred
+       kHz, and the detectors' 2f ripple reached vctrl 2 to 4 times larger than an integrator would
+       pass it.
+     - serious
+     - A 500 kOhm and 1 pF filter in front of the VCR gates, outside the amplifier's feedback; Rz
+       lowered to 250 kOhm; Cc set between the strongest and the weakest loop.
+     - loop_overshoot; irr prints vctrl_ripple_mv; erramp_phase_margin with the filter as load
+     - runs
+   * - 16
+     - The loop's margin was read by eye, and a cycle-by-cycle fit can read a 39% overshoot as 25%.
+     - moderate
+     - A phase-continuous 5% IF step at the bottom edge of each range, 20 and 100 mV, with vctrl
+       averaged over each half IF period.
+     - loop_overshoot, every corner
+     - runs
+   * - 17
+     - CI took 33.5 min on one machine against 12.8 min quoted, and extraction adds nodes.
+     - moderate
+     - Wall and CPU time of the whole make test are quoted in the README.
+     - the README's CI line
+     - runs
+   * - 18
+     - With only the network drawn, the lp and hp wires to the followers carried no capacitance, and
+       a large-signal network figure already read 0.3 degrees on the schematic.
+     - moderate
+     - A small-signal phase row on the network alone at the equal-amplitude point, at most 0.15
+       degrees; equal estimated loads on the four wires to the followers; one VCR unit (0.5/5) in
+       the schematic, the layout and the preset replica.
+     - rccr_phase in signoff/rccr.toml; the irr rows on the extracted core
+     - runs
+   * - 19
+     - The worst of 24 fixed seeds sits 2.2 to 2.85 sigma out, so 2% sigma passes 30 dB by luck only,
+       and the pending reason named the pedestal alone.
+     - minor
+     - Aim at 1.5% sigma; the reason is written from the budget.
+     - the README's mismatch budget; signoff/pending
+     - runs
+   * - 20
+     - At 20 mV the same mismatch was worse, and with the IF gone the integrator ran to a rail.
+     - serious
+     - The matched pair of case 14.
+     - irr_mismatch_low (24 samples, 20 mV) and relock (IF off for 100 us, 8 samples)
      - runs
