@@ -4,9 +4,9 @@ Design review
 The plan was read by reviewers who had no part in it. They worked concrete cases through it by hand
 from the kit's model parameters, without simulation, and reported only faults that they could show.
 The plan was then fixed. A second reading of the plan and the specification added cases 11 to 13,
-and a review of the whole first landing added cases 14 to 20.
-The fifth column names the bench or row of signoff/leiden_iq.toml that covers each finding, and the
-state column says whether that coverage runs today.
+and a review of the whole first landing added cases 14 to 20. The fifth column names the bench or
+row of the configurations in signoff/ that covers each finding, and the state column says whether
+that coverage runs today.
 
 .. list-table::
    :header-rows: 1
