@@ -4,7 +4,7 @@ BENCH   ?= irr
 CORNER  ?= tt
 AT      ?= range=1 fin=2e6 vin=0.05
 SAMPLES ?= 0
-LAYOUTS := rccr
+LAYOUTS := rccr leveldet
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 
@@ -41,8 +41,9 @@ build/layout/%.gds: layout/%.tcl
 		< /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { grep -i error build/layout/$*.log; echo "no $@"; exit 1; }
 
-layout-png: build/layout/rccr.gds
-	$(PYTHON_EXE) layout/png.py $< doc/rccr_layout.png
+layout-png: build/layout/rccr.gds build/layout/leveldet.gds
+	$(PYTHON_EXE) layout/png.py build/layout/rccr.gds doc/rccr_layout.png
+	$(PYTHON_EXE) layout/png.py build/layout/leveldet.gds doc/leveldet_layout.png
 
 # ONE BENCH AT ONE CORNER
 sim: rtl venv layout

@@ -29,13 +29,18 @@ XMt7a s1 ib nt7 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=
 XMt7b nt7 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt8a s1 ib nt8 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt8b nt8 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMg1a g1_n in_p s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMg1b g1_p in_n s1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* each side of the pair is two w=2 fingers, drawn ABBA
+XMg1a1 g1_n in_p s1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMg1a2 g1_n in_p s1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMg1b1 g1_p in_n s1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMg1b2 g1_p in_n s1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 100 kOhm loads set a gain near 3 with the pole above 10 MHz, and the shared resistor drops
 * the common mode to vdd - 0.6 V, which the rectifier and stage 2 need at ss_cold
 XRl1a c1 g1_n vss sky130_fd_pr__res_high_po w=0.35 l=100
 XRl1b c1 g1_p vss sky130_fd_pr__res_high_po w=0.35 l=100
-XRc1 vdd c1 vss sky130_fd_pr__res_high_po w=0.35 l=250
+* 250 um in two straight 125 um segments
+XRc1a vdd nc1 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRc1b nc1 c1 vss sky130_fd_pr__res_high_po w=0.35 l=125
 
 * GAIN STAGE 2
 * Eight units and 280 kOhm loads settle the stage within about 30 ns of a chopper edge, where
@@ -56,9 +61,12 @@ XMu7a s2 ib nu7 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=
 XMu7b nu7 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu8a s2 ib nu8 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu8b nu8 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* gain near 6, about 15 for both stages at tt (10 to 24 over the corners)
-XMg2a g2_n g1_p s2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMg2b g2_p g1_n s2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* gain near 6, about 15 for both stages at tt (10 to 24 over the corners); two w=4 fingers a
+* side, drawn ABBA
+XMg2a1 g2_n g1_p s2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMg2a2 g2_n g1_p s2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMg2b1 g2_p g1_n s2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMg2b2 g2_p g1_n s2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRl2a1 c2 nl2a vss sky130_fd_pr__res_high_po w=0.35 l=140
 XRl2a2 nl2a g2_n vss sky130_fd_pr__res_high_po w=0.35 l=140
 XRl2b1 c2 nl2b vss sky130_fd_pr__res_high_po w=0.35 l=140
@@ -121,12 +129,4 @@ XMfs3a out ib nfs3 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 
 XMfs3b nfs3 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfs4a out ib nfs4 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMfs4b nfs4 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* WIRE ESTIMATE
-Cw_g1p g1_p vss 5f
-Cw_g1n g1_n vss 5f
-Cw_g2p g2_p vss 5f
-Cw_g2n g2_n vss 5f
-Cw_rect rect vss 10f
-Cw_load load vss 5f
 .ends

@@ -71,3 +71,9 @@ The figures of the first two attempts come from a detector pair at equal inputs 
 - **DRC: m2 enclosure of via1 at the switch risers, m5 enclosure of via4 at the strap ends, and met4.5a at the dummy capacitors.** The m2 jogs are 0.4 um tall, the straps reach 0.4 um past their via, and each dummy's top plate and bottom plate strip are joined by one m4 rectangle over the whole unit.
 - **The extracted network read -0.16 to -0.21 degrees in range B.** The sha tracks ran beside the node a tracks while the sla tracks ran alone, so sha carried about 7 fF more than sla, and in range B both float and load hp and lp through C_A. The LP columns now have a vss track where the HP columns have node a, drawn the same way.
 - **The extracted network then read -0.05 to -0.15 degrees at both ranges.** Each top plate's edge coupled about 1 fF to the bottom plates of the next column, which belong to a different net for each branch (lp_p to sha_p, hp_p to sla_n, lp_n to sha_n). A vss track on m3 and m4 in every gap shields them; the extracted figure is now -0.006 to -0.098 degrees over the corners and both ranges.
+
+## Level detector layout
+
+- **DRC: the kit's deck found 55 via.5a, 67 m2.5 and 121 via2.5 errors, and magic its met2.5, via.4a and via2.4a rules.** Every via was drawn at magic's minimum contact size with no metal beyond it, which leaves 0.075 um (via1) and 0.06 um (via2) of enclosure on each side against 0.085 um on two adjacent sides. Each via now has metal pads 0.05 um past it on every side.
+- **DRC: LU.2 on 14 rows of the tail array.** The units were two-finger stacks of l = 20, so their middle diffusion sat 20 um from the ring sides and the middle rows 26 um from its top and bottom. The array is two single-finger columns that share a ring side, with the middle node bridged across it on m1, and every diffusion is within 0.6 um of a tap.
+- **Extraction put 40 to 48 fF on each gain-stage output, against 5 fF estimated, with 17 fF between g1_p and g1_n and between g2_p and g2_n.** Both stages sat above the tail array, so their lines ran the full height of the spine down to the load tracks, and each p track ran beside its n track. The stages moved to the bottom of the column, next to the load tracks, and a source, supply or quiet line now separates every p from its n. The outputs carry 19 to 36 fF, with 2.6 fF between the sides of stage 2 and 6.5 fF between those of stage 1.
