@@ -6,10 +6,39 @@
 * 20 mV). 1 pF and 1 MOhm put the corner near 160 kHz, and cm is the mean of the two inputs.
 XCap in_p ac_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCan in_n ac_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XRtp in_p cm vss sky130_fd_pr__res_high_po w=0.35 l=1000
-XRtn in_n cm vss sky130_fd_pr__res_high_po w=0.35 l=1000
-XRbp ac_p cm vss sky130_fd_pr__res_high_po w=0.35 l=1000
-XRbn ac_n cm vss sky130_fd_pr__res_high_po w=0.35 l=1000
+* each 1000 um resistor is eight straight 125 um segments
+XRtp1 in_p ntp1 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRtp2 ntp1 ntp2 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRtp3 ntp2 ntp3 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRtp4 ntp3 ntp4 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRtp5 ntp4 ntp5 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRtp6 ntp5 ntp6 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRtp7 ntp6 ntp7 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRtp8 ntp7 cm vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRtn1 in_n ntn1 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRtn2 ntn1 ntn2 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRtn3 ntn2 ntn3 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRtn4 ntn3 ntn4 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRtn5 ntn4 ntn5 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRtn6 ntn5 ntn6 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRtn7 ntn6 ntn7 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRtn8 ntn7 cm vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRbp1 ac_p nbp1 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRbp2 nbp1 nbp2 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRbp3 nbp2 nbp3 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRbp4 nbp3 nbp4 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRbp5 nbp4 nbp5 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRbp6 nbp5 nbp6 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRbp7 nbp6 nbp7 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRbp8 nbp7 cm vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRbn1 ac_n nbn1 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRbn2 nbn1 nbn2 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRbn3 nbn2 nbn3 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRbn4 nbn3 nbn4 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRbn5 nbn4 nbn5 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRbn6 nbn5 nbn6 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRbn7 nbn6 nbn7 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRbn8 nbn7 cm vss sky130_fd_pr__res_high_po w=0.35 l=125
 
 * BIAS
 * every sink is a 0.25 uA unit of two w=1 l=20 devices in series, because the models end at
@@ -41,13 +70,18 @@ XMt7b nt7 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps
 XMt8a s1 ib nt8 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMt8b nt8 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 80 um2 a side holds the pair's offset near 0.4 mV; W/L = 20 keeps it in weak inversion
-XMg1a g1_n ac_p s1 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XMg1b g1_p ac_n s1 vss sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* each side is two w=20 fingers, drawn ABBA
+XMg1a1 g1_n ac_p s1 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMg1a2 g1_n ac_p s1 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMg1b1 g1_p ac_n s1 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMg1b2 g1_p ac_n s1 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 100 kOhm loads set a gain near 3 with the pole above 10 MHz, and the shared resistor drops
 * the common mode to vdd - 0.6 V, which the rectifier and stage 2 need at ss_cold
 XRl1a c1 g1_n vss sky130_fd_pr__res_high_po w=0.35 l=120
 XRl1b c1 g1_p vss sky130_fd_pr__res_high_po w=0.35 l=120
-XRc1 vdd c1 vss sky130_fd_pr__res_high_po w=0.35 l=250
+* 250 um in two straight 125 um segments
+XRc1a vdd nc1 vss sky130_fd_pr__res_high_po w=0.35 l=125
+XRc1b nc1 c1 vss sky130_fd_pr__res_high_po w=0.35 l=125
 
 * GAIN STAGE 2
 XMu1a s2 ib nu1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -68,11 +102,18 @@ XMu8a s2 ib nu8 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=
 XMu8b nu8 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 280 kOhm loads give a gain near 6, about 15 for both stages at tt (10 to 24 over the corners),
 * with the stage's pole above 10 MHz against the rectifier gates
-XMg2a g2_n g1_p s2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMg2b g2_p g1_n s2 vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRl2a c2 g2_n vss sky130_fd_pr__res_high_po w=0.35 l=280
-XRl2b c2 g2_p vss sky130_fd_pr__res_high_po w=0.35 l=280
-XRc2 vdd c2 vss sky130_fd_pr__res_high_po w=0.35 l=150
+* two w=4 fingers a side, drawn ABBA, and each load in two straight 140 um segments
+XMg2a1 g2_n g1_p s2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMg2a2 g2_n g1_p s2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMg2b1 g2_p g1_n s2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMg2b2 g2_p g1_n s2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRl2a1 c2 nl2a vss sky130_fd_pr__res_high_po w=0.35 l=140
+XRl2a2 nl2a g2_n vss sky130_fd_pr__res_high_po w=0.35 l=140
+XRl2b1 c2 nl2b vss sky130_fd_pr__res_high_po w=0.35 l=140
+XRl2b2 nl2b g2_p vss sky130_fd_pr__res_high_po w=0.35 l=140
+* 150 um in two straight 75 um segments
+XRc2a vdd nc2 vss sky130_fd_pr__res_high_po w=0.35 l=75
+XRc2b nc2 c2 vss sky130_fd_pr__res_high_po w=0.35 l=75
 
 * RECTIFIER ON STAGE 1
 * unbalanced pairs, K = 8, cross-coupled; small sides summed on rs, large sides to vdd
@@ -108,8 +149,20 @@ XMh4 rs g2_p hb vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8
 * OUTPUT LOAD
 * Referred to vdd with no mirror, so scale mismatch comes from Ro and the tails alone. 1.3 MOhm
 * gives D near 100 mV per neper and keeps rs at vdd - 0.5 V or above, which the small rectifier
-* devices need at ss_cold. It is drawn as equal straight segments, which LVS merges.
-XRo vdd rs vss sky130_fd_pr__res_high_po w=0.35 l=1300
+* devices need at ss_cold. It is drawn as thirteen straight 100 um segments, which LVS merges.
+XRo1 vdd nro1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo2 nro1 nro2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo3 nro2 nro3 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo4 nro3 nro4 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo5 nro4 nro5 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo6 nro5 nro6 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo7 nro6 nro7 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo8 nro7 nro8 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo9 nro8 nro9 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo10 nro9 nro10 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo11 nro10 nro11 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo12 nro11 nro12 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRo13 nro12 rs vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * OUTPUT BUFFER
 * The buffer's offset reaches the error amplifier whole: 320 um2 of regular-Vt gate hold it near

@@ -78,3 +78,7 @@ The figures of the first two attempts come from a detector pair at equal inputs 
 - **DRC: the kit's deck found 55 via.5a, 67 m2.5 and 121 via2.5 errors, and magic its met2.5, via.4a and via2.4a rules.** Every via was drawn at magic's minimum contact size with no metal beyond it, which leaves 0.075 um (via1) and 0.06 um (via2) of enclosure on each side against 0.085 um on two adjacent sides. Each via now has metal pads 0.05 um past it on every side.
 - **DRC: LU.2 on 14 rows of the tail array.** The units were two-finger stacks of l = 20, so their middle diffusion sat 20 um from the ring sides and the middle rows 26 um from its top and bottom. The array is two single-finger columns that share a ring side, with the middle node bridged across it on m1, and every diffusion is within 0.6 um of a tap.
 - **Extraction put 40 to 48 fF on each gain-stage output, against 5 fF estimated, with 17 fF between g1_p and g1_n and between g2_p and g2_n.** Both stages sat above the tail array, so their lines ran the full height of the spine down to the load tracks, and each p track ran beside its n track. The stages moved to the bottom of the column, next to the load tracks, and a source, supply or quiet line now separates every p from its n. The outputs carry 19 to 36 fF, with 2.6 fF between the sides of stage 2 and 6.5 fF between those of stage 1.
+- **LVS, redrawn detector: one finger of the stage 1 pair had a gate net of its own.** The A gates' track started at the left finger and ran to the input capacitors' stubs on the left, away from the right finger. The track starts at the finger away from the gates' line.
+- **LVS, redrawn detector: 85 transistors against 77 and eight gates too many on ib.** The unit array was drawn with eight bias diodes where the detector has four. It holds the 24 units in 12 rows of two.
+- **Extraction put 7.0 fF between ac_p and ac_n.** Their free ends sat side by side in the middle of the input array, and so did their m3 stubs over 48 um. Each half of the array now has its ac end at the outer edge and its in end at the centre, which leaves 2.8 fF.
+- **Extraction put 6.8 fF from g1_n on rs against 2.3 fF from g1_p, and 4.0 fF between hb and g1_p.** rs had g1_n beside it on the spine and g1_p nowhere near, and the quiet lines ib and out ended above the gain stages, so hb faced g1_p and g2_p faced g2_n across empty tracks. rs now runs between g1_p and g1_n (8.8 and 8.5 fF), out between g2_p and g2_n, no two gain-stage runs are neighbours under the arrays, and the quiet lines reach the foot of the spine. g1_p and hb are 0.2 fF apart, and g2_p and g2_n 2.2 fF.
