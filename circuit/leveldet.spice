@@ -75,7 +75,7 @@ XMg1a1 g1_n ac_p s1 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 
 XMg1a2 g1_n ac_p s1 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMg1b1 g1_p ac_n s1 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMg1b2 g1_p ac_n s1 vss sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 100 kOhm loads set a gain near 3 with the pole above 10 MHz, and the shared resistor drops
+* loads of about 120 kOhm set a gain near 3 with the pole above 10 MHz, and the shared resistor drops
 * the common mode to vdd - 0.6 V, which the rectifier and stage 2 need at ss_cold
 XRl1a c1 g1_n vss sky130_fd_pr__res_high_po w=0.35 l=120
 XRl1b c1 g1_p vss sky130_fd_pr__res_high_po w=0.35 l=120
@@ -84,6 +84,8 @@ XRc1a vdd nc1 vss sky130_fd_pr__res_high_po w=0.35 l=125
 XRc1b nc1 c1 vss sky130_fd_pr__res_high_po w=0.35 l=125
 
 * GAIN STAGE 2
+* sixteen units and 140 kOhm loads hold the stage's pole near 6 MHz against the rectifier gates,
+* so that D at 2.4 MHz stays within 20% of D at 1 MHz
 XMu1a s2 ib nu1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu1b nu1 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu2a s2 ib nu2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -100,25 +102,37 @@ XMu7a s2 ib nu7 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=
 XMu7b nu7 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu8a s2 ib nu8 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMu8b nu8 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 280 kOhm loads give a gain near 6, about 15 for both stages at tt (10 to 24 over the corners),
-* with the stage's pole above 10 MHz against the rectifier gates
-* two w=4 fingers a side, drawn ABBA, and each load in two straight 140 um segments
+XMu9a s2 ib nu9 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu9b nu9 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu10a s2 ib nu10 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu10b nu10 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu11a s2 ib nu11 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu11b nu11 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu12a s2 ib nu12 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu12b nu12 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu13a s2 ib nu13 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu13b nu13 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu14a s2 ib nu14 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu14b nu14 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu15a s2 ib nu15 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu15b nu15 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu16a s2 ib nu16 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu16b nu16 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gain near 6, about 15 for both stages at tt (10 to 24 over the corners)
+* two w=4 fingers a side, drawn ABBA
 XMg2a1 g2_n g1_p s2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMg2a2 g2_n g1_p s2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMg2b1 g2_p g1_n s2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMg2b2 g2_p g1_n s2 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XRl2a1 c2 nl2a vss sky130_fd_pr__res_high_po w=0.35 l=140
-XRl2a2 nl2a g2_n vss sky130_fd_pr__res_high_po w=0.35 l=140
-XRl2b1 c2 nl2b vss sky130_fd_pr__res_high_po w=0.35 l=140
-XRl2b2 nl2b g2_p vss sky130_fd_pr__res_high_po w=0.35 l=140
-* 150 um in two straight 75 um segments
-XRc2a vdd nc2 vss sky130_fd_pr__res_high_po w=0.35 l=75
-XRc2b nc2 c2 vss sky130_fd_pr__res_high_po w=0.35 l=75
+XRl2a c2 g2_n vss sky130_fd_pr__res_high_po w=0.35 l=140
+XRl2b c2 g2_p vss sky130_fd_pr__res_high_po w=0.35 l=140
+XRc2 vdd c2 vss sky130_fd_pr__res_high_po w=0.35 l=75
 
 * RECTIFIER ON STAGE 1
 * unbalanced pairs, K = 8, cross-coupled; small sides summed on rs, large sides to vdd
-* A pair's offset moves its threshold of about 75 mV, so the pairs carry 32 and 64 um2 of gate, and
-* each tail is a stack of four 2/20 devices, the W/L of the bias units at four times their area.
+* A pair's offset moves its threshold of about 75 mV, so the pairs carry 16 and 31 um2 of gate,
+* twice the first detector's: four times that put the second stage's pole under 2.4 MHz. Each tail
+* is a stack of four 2/20 devices, the W/L of the bias units at four times their area.
 XMlaa la ib nla vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlab nla ib nla2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlac nla2 ib nla3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -127,10 +141,10 @@ XMlba lb ib nlb vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=
 XMlbb nlb ib nlb2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlbc nlb2 ib nlb3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMlbd nlb3 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMl1 vdd g1_p la vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMl2 rs g1_n la vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMl3 vdd g1_n lb vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMl4 rs g1_p lb vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMl1 vdd g1_p la vss sky130_fd_pr__nfet_01v8 w=11.2 l=2.8 ad=3.25 as=3.25 pd=23.18 ps=23.18
+XMl2 rs g1_n la vss sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.81 as=0.81 pd=6.18 ps=6.18
+XMl3 vdd g1_n lb vss sky130_fd_pr__nfet_01v8 w=11.2 l=2.8 ad=3.25 as=3.25 pd=23.18 ps=23.18
+XMl4 rs g1_p lb vss sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.81 as=0.81 pd=6.18 ps=6.18
 
 * RECTIFIER ON STAGE 2
 XMhaa ha ib nha vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -141,10 +155,10 @@ XMhba hb ib nhb vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=
 XMhbb nhb ib nhb2 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMhbc nhb2 ib nhb3 vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMhbd nhb3 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMh1 vdd g2_p ha vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMh2 rs g2_n ha vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMh3 vdd g2_n hb vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMh4 rs g2_p hb vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMh1 vdd g2_p ha vss sky130_fd_pr__nfet_01v8 w=11.2 l=2.8 ad=3.25 as=3.25 pd=23.18 ps=23.18
+XMh2 rs g2_n ha vss sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.81 as=0.81 pd=6.18 ps=6.18
+XMh3 vdd g2_n hb vss sky130_fd_pr__nfet_01v8 w=11.2 l=2.8 ad=3.25 as=3.25 pd=23.18 ps=23.18
+XMh4 rs g2_p hb vss sky130_fd_pr__nfet_01v8 w=2.8 l=5.6 ad=0.81 as=0.81 pd=6.18 ps=6.18
 
 * OUTPUT LOAD
 * Referred to vdd with no mirror, so scale mismatch comes from Ro and the tails alone. 1.3 MOhm

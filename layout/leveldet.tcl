@@ -90,10 +90,10 @@ set pair1_w 20
 set pair1_l 2
 set pair2_w 4
 set pair2_l 1
-set big_w 16
-set big_l 4
-set small_w 4
-set small_l 8
+set big_w 11.2
+set big_l 2.8
+set small_w 2.8
+set small_l 5.6
 set buffer_w 16
 set buffer_l 20
 set res_pitch 0.83
@@ -117,6 +117,7 @@ for {set i 0} {$i < [llength $nets]} {incr i} {
 set column_x [expr {$array_right - 15.5}]
 set base 7.2
 set cap_x 16.5
+set cap_offset 17.5
 set bus_x(ac_p) [expr {$cap_x + 20.0}]
 set bus_x(ac_n) [expr {$cap_x + 22.0}]
 
@@ -334,14 +335,17 @@ proc tail_array {prefix bottom w rows} {
 }
 
 set rect_tails {dummy la ha hb lb dummy}
-set half {{s1 s2} {s2 ib} {out s1} {s1 out} {ib s2} {s2 s1}}
+set half {{s1 s2} {s2 ib} {s2 s1} {out s2} {s2 out} {s1 s2} {ib s2} {s2 s1}}
 set units [list dummy {*}$half]
 foreach row [lreverse $half] {
     lappend units [lreverse $row]
 }
 lappend units dummy
 
-lassign [tail_array tails [expr {$top + 1.4}] 2 $rect_tails] first top
+# The upper input capacitor may reach above the column, so the arrays start 2 um above its edge
+# at the least.
+set cap_top [expr {$pair1_y - 0.155 + $cap_offset + 15.2}]
+lassign [tail_array tails [expr {max($top + 1.4, $cap_top + 2.0)}] 2 $rect_tails] first top
 lassign [tail_array units [expr {$top + 1.6}] 1 $units] unused top
 
 # bias gates: four m3 lines over the gate contacts, joined above the arrays
@@ -374,8 +378,8 @@ set seg_count 8
 set input_p [list {*}[lreverse [names bp $seg_count]] {*}[lreverse [names tp $seg_count]]]
 set input_n [lreverse [string map {tp tn bp bn} $input_p]]
 set arrays [list \
-    rc2 75 {d rc2a rc2b d} \
-    rl2 140 {d rl2a1 rl2b1 rl2b2 rl2a2 d} \
+    rc2 75 {d rc2 d} \
+    rl2 140 {d rl2a rl2b d} \
     rc1 125 {d rc1a rc1b d} \
     rl1 120 {d rl1a rl1b d} \
     ro 100 [list d {*}[names ro $ro_count] d] \
@@ -419,9 +423,7 @@ proc chain {segments end} {
     }
 }
 
-jumper rc2a rc2b top
-jumper rl2a1 rl2b1 bottom
-jumper rl2b1 rl2b2 top
+jumper rl2a rl2b top
 jumper rc1a rc1b bottom
 jumper rl1a rl1b top
 chain [names ro $ro_count] bottom
@@ -434,16 +436,17 @@ if {$ro_count % 2 == 0 || $seg_count % 2 == 1} {
     error "the load needs an odd count of segments and the input resistors an even one"
 }
 
-# stage 2 A segments joined over the B pair on m2
-set y [expr {$high(rl2a1) - 0.5}]
-vias $res_x(rl2a1) $y via1
-vias $res_x(rl2a2) $y via1
-track $res_x(rl2a1) $res_x(rl2a2) $y
+# c2 from the top of rc2 to the loads' joint, over the dummies on m2
+set y [expr {$high(rl2a) - 0.5}]
+riser $res_x(rc2) $high(rc2) [expr {$y + 0.2}]
+vias $res_x(rc2) $y via1
+vias $res_x(rl2a) $y via1
+track $res_x(rc2) $res_x(rl2a) $y
 
 # Runs under the arrays, one for each net. No two gain-stage runs are neighbours, and rs lies
 # between g1_p and g1_n, so that what it picks up from them cancels. cm joins the two input
-# halves on the height of c2.
-set under [dict create c2 1.0 cm 1.0 g2_n 1.8 vss 2.6 g2_p 3.4 vdd 4.2 g1_n 5.0 rs 5.8 g1_p 6.6]
+# halves.
+set under [dict create cm 1.0 g2_n 1.8 vss 2.6 g2_p 3.4 vdd 4.2 g1_n 5.0 rs 5.8 g1_p 6.6]
 proc drop {x from net} {
     global base under reach_x
     set y [expr {$base - [dict get $under $net]}]
@@ -454,13 +457,11 @@ proc drop {x from net} {
 foreach x $dummies {
     drop $x [expr {$base + 0.23}] vss
 }
-foreach {name net} [list rc2a vdd rc2b c2 rl2a1 c2 rl2a2 g2_n rl2b2 g2_p rl1a g1_n rl1b g1_p \
+foreach {name net} [list rc2 vdd rl2a g2_n rl2b g2_p rl1a g1_n rl1b g1_p \
         ro$ro_count rs tp$seg_count cm bn1 cm] {
     drop $res_x($name) $low($name) $net
 }
-foreach net {c2 cm} {
-    track [tcl::mathfunc::min {*}$reach_x($net)] [tcl::mathfunc::max {*}$reach_x($net)] [expr {$base - 1.0}]
-}
+track [tcl::mathfunc::min {*}$reach_x(cm)] [tcl::mathfunc::max {*}$reach_x(cm)] [expr {$base - 1.0}]
 foreach net {vss vdd g1_n g1_p g2_n g2_p rs} {
     export $net [tcl::mathfunc::max {*}$reach_x($net)] [expr {$base - [dict get $under $net]}] ""
 }
@@ -472,7 +473,7 @@ rect m1 [expr {$res_x(rc1b) - 0.115}] [expr {$y - 0.2}] [expr {$res_x(rl1a) + 0.
 riser $res_x(rc1b) $high(rc1b) [expr {$y + 0.2}]
 
 # vdd rail over the arrays
-set rail_y [expr {$high(rl2a1) + 1.3}]
+set rail_y [expr {$high(rl2a) + 1.3}]
 foreach name {rc1a ro1} {
     riser $res_x($name) $high($name) $rail_y
     vias $res_x($name) $rail_y via1
@@ -486,7 +487,6 @@ export vdd $res_x(ro1) $rail_y ""
 # the other capacitor, so that the n lines mirror the p lines about the pair's centre line.
 # Stage 1 takes its gates from the bottom plate lines through two m3 stubs beside the column.
 set mid [expr {$pair1_y - 0.155}]
-set cap_offset 17.5
 set line_y(ac_p) [expr {$mid - 4.5}]
 set line_y(in_p) [expr {$mid - 1.2}]
 set line_y(in_n) [expr {$mid + 1.2}]

@@ -79,6 +79,7 @@ The figures of the first two attempts come from a detector pair at equal inputs 
 - **DRC: LU.2 on 14 rows of the tail array.** The units were two-finger stacks of l = 20, so their middle diffusion sat 20 um from the ring sides and the middle rows 26 um from its top and bottom. The array is two single-finger columns that share a ring side, with the middle node bridged across it on m1, and every diffusion is within 0.6 um of a tap.
 - **Extraction put 40 to 48 fF on each gain-stage output, against 5 fF estimated, with 17 fF between g1_p and g1_n and between g2_p and g2_n.** Both stages sat above the tail array, so their lines ran the full height of the spine down to the load tracks, and each p track ran beside its n track. The stages moved to the bottom of the column, next to the load tracks, and a source, supply or quiet line now separates every p from its n. The outputs carry 19 to 36 fF, with 2.6 fF between the sides of stage 2 and 6.5 fF between those of stage 1.
 - **LVS, redrawn detector: one finger of the stage 1 pair had a gate net of its own.** The A gates' track started at the left finger and ran to the input capacitors' stubs on the left, away from the right finger. The track starts at the finger away from the gates' line.
-- **LVS, redrawn detector: 85 transistors against 77 and eight gates too many on ib.** The unit array was drawn with eight bias diodes where the detector has four. It holds the 24 units in 12 rows of two.
+- **LVS, redrawn detector: 85 transistors against 77 and eight gates too many on ib.** The unit array was drawn with eight bias diodes where the detector has four. It holds the units in rows of two, now 32 units in 16 rows.
 - **Extraction put 7.0 fF between ac_p and ac_n.** Their free ends sat side by side in the middle of the input array, and so did their m3 stubs over 48 um. Each half of the array now has its ac end at the outer edge and its in end at the centre, which leaves 2.8 fF.
 - **Extraction put 6.8 fF from g1_n on rs against 2.3 fF from g1_p, and 4.0 fF between hb and g1_p.** rs had g1_n beside it on the spine and g1_p nowhere near, and the quiet lines ib and out ended above the gain stages, so hb faced g1_p and g2_p faced g2_n across empty tracks. rs now runs between g1_p and g1_n (8.8 and 8.5 fF), out between g2_p and g2_n, no two gain-stage runs are neighbours under the arrays, and the quiet lines reach the foot of the spine. g1_p and hb are 0.2 fF apart, and g2_p and g2_n 2.2 fF.
+- **The drawn detector with the faster second stage kept 76% of its 1 MHz slope at 2.4 MHz, against 83% on the schematic** (signoff sim leveldet at ff_hot, vin 20 mV: 48.1 and 36.6 mV per neper extracted, 50.3 and 41.5 on the schematic). The wiring on the gain-stage outputs, 44 to 49 fF on g1 and 22 fF on g2, lowers both stages' poles. With those capacitors taken out of the extracted netlist the 2.4 MHz figure is 39.9 mV, and those of g2 alone account for 1.1 mV of it. A spine pitch of 1.2 um in place of 0.8 um took only 3 fF off g1, so the pitch stays. The detector_slope row, taken at 1 MHz, holds with 48.1 mV at its worst, and the loss at 2.4 MHz is open.
