@@ -4,7 +4,7 @@ import sys
 import klayout.lay as lay
 
 
-def draw(gds, png, width=1200):
+def draw(gds, png, width=900):
     view = lay.LayoutView()
     view.load_layout(gds)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
