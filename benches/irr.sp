@@ -5,7 +5,7 @@ leiden-iq image rejection from power-down
 
 * PARAMETERS
 * vin source amplitude (V peak differential), fin IF (Hz), range 0 for A and 1 for B
-.param t_pd=2u t_hold=12u t_stop=150u
+.param t_pd=2u t_hold=12u t_stop=180u
 
 * FORCE
 Vdd vdd 0 {vdd}

@@ -72,6 +72,8 @@ XMr1 preset ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 XMr2 preset ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMr3 preset ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMr4 preset ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr5 preset ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMr6 preset ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbr1 vbal ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbr2 vbal ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbr3 vbal ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -80,8 +82,10 @@ XMbr5 vbal ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 XMbr6 vbal ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * PRESET REPLICA
-* one VCR of two w=0.5 l=5 units, as in the network, at 2 uA sits near the lock point at the
-* range centres
+* one VCR of two w=0.5 l=5 units, as in the network, diode-connected at 3 uA. The diode's overdrive
+* goes as 1 / sqrt(mobility) and the VCR's at lock as 1 / mobility, so one current cannot fit
+* every corner: 3 uA sits 0.1 V below the range centre at ss_hot, where the loop is slowest, and
+* 0.1 V above it at ff_cold, where it is fastest.
 XMqa preset preset vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMqb preset preset vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XSoutn preset hold out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

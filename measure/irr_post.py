@@ -19,7 +19,7 @@ COLUMNS = {
     "idd": ("idd", ("i(vdd)", -1)),
 }
 
-RECORD_END = 150e-6  # stop time of the irr bench
+RECORD_END = 180e-6  # stop time of the irr bench
 WINDOW = 20e-6
 # The halves are compared by their error vectors (gain error, phase error in radians), not by IRR in
 # dB: near 60 dB a few hundredths of a percent of wobble is a dB apart, while near the 35 dB rows

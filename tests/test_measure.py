@@ -238,7 +238,7 @@ def write_wrdata(path, columns, case):
 
 def irr_record(folder, case):
     fin = case.get("fin", 1e6)
-    t = uneven_time(case.get("start", 110e-6), case.get("stop", 150e-6))
+    t = uneven_time(case.get("start", 140e-6), case.get("stop", 180e-6))
     phase = 2 * math.pi * fin * t
     theta = math.radians(case.get("phase_error_deg", 0.0))
     gain = (1 + case.get("gain_error", 0.0)) * np.ones_like(t)

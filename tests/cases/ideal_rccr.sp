@@ -38,7 +38,7 @@ Xdut in_p in_n i_p i_n q_p q_n ideal
 
 * MEASURE
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.vctrl) v(xdut.xrccr.na_p) v(xdut.xrccr.na_n) i(vdd)
-.tran 5n 150u 0 5n
+.tran 5n 180u 0 5n
 .control
 set wr_singlescale
 set wr_vecnames

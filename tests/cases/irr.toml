@@ -1,6 +1,6 @@
 # Synthetic records of the irr bench, built by tests/test_measure.py in a temporary folder.
 # I = a sin(wt) and Q = a (1 + gain_error) cos(wt + phase_error), each with 2 % third harmonic,
-# an offset and 10 uV of noise, on an uneven time step from start to stop (110 to 150 us unless
+# an offset and 10 uV of noise, on an uneven time step from start to stop (140 to 180 us unless
 # given). vctrl is 0.9 V with 0.5 mV at 2 fin, na_p - na_n is 40 mV at fin, and idd is 30 uA.
 # A case either gives each expected figure as [min, max] or names a word of the failure message.
 # SIGNOFF_VIN is 0.05 and SIGNOFF_FIN is fin (1 MHz unless given).
@@ -50,23 +50,23 @@ oscillation = { db_pp = 0.4, freq = 190e3 }
 expect.amp_ratio_pp_db = [0.34, 0.40]
 expect.irr_db = [47.0, 51.0]
 
-# Q gain steps at 140 us, the middle of the window: 1 % then 1.08 % (error vectors 0.08 % apart),
+# Q gain steps at 170 us, the middle of the window: 1 % then 1.08 % (error vectors 0.08 % apart),
 # or 1 % then 1.15 % (0.15 % apart)
 [halves_agree]
 gain_error = 0.01
-step = { time = 140e-6, gain = 1.000792 }
+step = { time = 170e-6, gain = 1.000792 }
 expect.gain_error_pct = [1.02, 1.06]
 
 [halves_disagree]
 gain_error = 0.01
-step = { time = 140e-6, gain = 1.001485 }
+step = { time = 170e-6, gain = 1.001485 }
 fails = "halves"
 
 # 0.1 % then 0.113 %: the halves are 66.0 and 65.0 dB, over 1 dB apart in IRR, yet only 0.013 %
 # apart in error vector
 [halves_agree_high_irr]
 gain_error = 0.001
-step = { time = 140e-6, gain = 1.00013 }
+step = { time = 170e-6, gain = 1.00013 }
 expect.gain_error_pct = [0.103, 0.110]
 expect.irr_db = [65.2, 65.8]
 
@@ -86,11 +86,11 @@ negate = ["idd"]
 expect.idd_ua = [29.99, 30.01]
 
 [truncated]
-stop = 140e-6
+stop = 170e-6
 fails = "before"
 
 [late_start]
-start = 135e-6
+start = 165e-6
 fails = "shorter"
 
 [missing_file]

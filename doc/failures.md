@@ -12,6 +12,8 @@ Each entry is a failure met while building leiden-iq, with its cause and the fix
 - **sweep.sp printed no figure ('RHS invalid').** The deck-level `.meas` results were not vectors that `let` could read in the control section. The averages are measured in the control section, and the steps are composed into one vector for `vecmin`.
 - **The leveldet bench loaded the detector with one small gate (60 fF) and read its ripple about 15 times too high (15.2 against 1.0 mV at tt, 100 mV, before the output buffer).** The error amplifier's input pair is about 5 pF. The bench loads each output with four 42/20 lvt devices, as in the error amplifier.
 - **The first settle post script handled one range change.** It now measures the enable and both range changes, and range_us is the slower change.
+- **The planted error amplifier fault stopped applying when Cc went from 80 to 76 um a side.** Its patch named the old size in its context. It was written again against the circuit; with it applied, erramp_ac reads 13.7 to 25.8 degrees of phase margin over the five corners.
+- **A time step scaled to 83 points a cycle at every IF moved the ideal network's IRR by 0.4 dB** (tests/cases/ideal_rccr.sp at 0.8 MHz with a 1% gain error and 15 ns steps: 45.6 dB against 46.0 by the formula). It would have cut range A's irr runs to a third of their steps. The irr bench keeps 5 ns at every IF.
 
 ## Error amplifier and bias
 
@@ -45,7 +47,9 @@ Each entry is a failure met while building leiden-iq, with its cause and the fix
 - **The detectors' 2f ripple reached vctrl at 5.0 mV** (irr, ff_cold, 0.8 MHz, 100 mV), 3.6% of the VCR overdrive. Above its zero the error amplifier's gain levels off near gm1 (Rz - 1/gm2), whatever Cc is, at -15 dB at 1.6 MHz. A 500 kOhm, 1 pF filter in front of the VCR gates, outside the amplifier's feedback, and Rz lowered from 315 to 250 kOhm bring the gain from the detectors to vctrl at 1.6 MHz to -31 to -36 dB over the corners. The ripple there is 0.66 mV, 0.47% of the overdrive.
 - **Cc of 10.4 pF gave 23% overshoot at ff_cold, 20 mV**, against 10% at 12.8 pF. The strongest loop sits near the amplifier's level gain, so its margin falls fast with loop gain. A model built from the measured detector response and the amplifier's AC response reads about 7 points above the transistor runs, and it gives 32% at 12.8 pF for 25% more loop gain. That leaves room for a moderate change of the detector slope.
 - **The first relock script read a loop held at a rail as relocked within 2 us.** Two mismatch samples ran vctrl to vdd while the IF was off and stayed there with a steady I/Q ratio of -13.6 dB, which is its own final value. The script fails when vctrl ends within 0.3 V of a rail.
-- **Relock after the IF gap is slow or missing in most mismatch samples** (relock at tt, 20 mV, 8 samples). With no IF the detectors' zero-signal mismatch (34 mV in range A, sample 1) runs vctrl to a rail, and n1 winds up by about 0.4 V. Unwinding it through the second stage's gate capacitance and Cc takes about 25 us before vctrl moves, about twice as long as with the first 5.4 pF by estimate. Range A relocks in 10 to 82 us in six samples and stays at vdd in two; range B relocks in 14 to 37 us in three, has not settled 110 us after the IF returns in three, and stays at vdd in two. The nominal circuit relocks in 0.7 to 5.8 us at every corner. Matched detectors remove most of the drive to the rail; a clamp on n1 would shorten the unwinding. The row is open.
+- **Relock after the IF gap is slow or missing in most mismatch samples** (relock at tt, 20 mV, 8 samples). With no IF the detectors' zero-signal mismatch (34 mV in range A, sample 1) runs vctrl to a rail, and n1 winds up by about 0.4 V. Unwinding it through the second stage's gate capacitance and Cc takes about 25 us before vctrl moves, about twice as long as with the first 5.4 pF by estimate. Range A relocks in 10 to 82 us in six samples and stays at vdd in two; range B relocks in 14 to 37 us in three, has not settled 110 us after the IF returns in three, and stays at vdd in two. The nominal circuit relocks in 0.7 to 5.8 us at every corner. Matched detectors remove most of the drive to the rail; a clamp on n1 would shorten the unwinding. With the matched detectors of attempt 2 the eight samples relock within 30.5 us in range B and 25.2 us in range A (relock, tt, 20 mV).
+- **The weakest loop had not settled at the end of the 150 us irr record** (signoff run of the whole project, irr at ss_hot, 2.4 MHz, range B, 20 mV, extracted core: window halves 0.172% apart, 50.1 and 52.8 dB), and loopstep at ss_hot, 1.6 MHz, 20 mV still moved 1.5 mV in the 5 us before its step. The amplitude error there decays with a single time constant of 30 us: fu D / Vov = 57 kHz x 74 mV per neper x 1.39 per V gives a crossover of 5.9 kHz, where the strongest loop (ff_cold, 0.8 MHz) crosses near 65 kHz. Most of the spread is the VCRs' effective overdrive G / (dG / dvctrl), 0.15 V at ff_cold, 0.8 MHz against 0.71 V at ss_hot, 2.4 MHz, where mobility is lowest and the conductance highest; the detector slope spreads 1.4 times and fu 1.6 times. The preset replica, a diode at 2 uA, also started that loop at 0.80 V against a lock point of 1.11 V, 5.6 dB off, because a diode's overdrive goes as 1 / sqrt(mobility) and the VCR's as 1 / mobility. The preset now runs at 3 uA (0.89 V at ss_hot, 0.78 V at ff_cold, whose loop is ten times faster), which brings the 1.6 MHz loopstep to 1.4% overshoot, and the irr record is 180 us: the same point then reads 59.5 dB with the halves agreeing.
+- **A tail that tracks the VCR overdrive made the error amplifier's offset follow its output.** An lvt follower of out with 865 kOhm under its source, mirrored twice into the tail, gave tail currents that track Vov within 25% over the corners and should have raised the weakest loop about 2.5 times. But the load mirror's diode, with its 630 kOhm degeneration, moves with the tail, while the second stage's current stayed fixed, so the DC gain at the output fell from 87 to 50 dB (erramp_ac, vout 0.8 V), and irr at ss_hot, 2.4 MHz, 20 mV read 2.99% of gain error, 36.5 dB. Scaling the second stage's current with the same follower fed a current controlled by out back into out, positive feedback stronger than the stage's output conductance: the phase margin read -35 to -37 degrees. The fixed tail stays; the loop's spread is open, and a normalised loop (an exponential map from the integrator to vctrl, or a tail current that tracks Vov folded away from the load) is the next design to try.
 
 ## Detector matching
 
