@@ -129,16 +129,18 @@ that coverage runs today.
      - One bias line for both detectors; the load on vdd with no mirror or diode; a 320 um2
        regular-Vt buffer; AC-coupled inputs; rectifier pairs at twice and their tails at four times
        the first area. Chopping was built and dropped (doc/failures.md, attempt 3). The budget is in
-       the README.
+       the README: 2.2% sigma of I/Q amplitude error at 50 mV (31.3 dB worst of 24) and 3.3% at
+       20 mV remain.
      - irr_mismatch (24 samples, 50 mV); make budget
-     - runs
+     - runs; irr_mismatch met
    * - 15
      - Rz above the second stage's 1/gm made the error amplifier an integrator only to a few hundred
        kHz, and the detectors' 2f ripple reached vctrl 2 to 4 times larger than an integrator would
        pass it.
      - serious
      - A 500 kOhm and 1 pF filter in front of the VCR gates, outside the amplifier's feedback; Rz
-       lowered to 250 kOhm; Cc set between the strongest and the weakest loop.
+       lowered to 250 kOhm; Cc set between the strongest and the weakest loop; the preset at 3 uA
+       nearer the weakest loop's lock point.
      - loop_overshoot; irr prints vctrl_ripple_mv; erramp_phase_margin with the filter as load
      - runs
    * - 16
@@ -151,9 +153,11 @@ that coverage runs today.
    * - 17
      - CI took 33.5 min on one machine against 12.8 min quoted, and extraction adds nodes.
      - moderate
-     - Wall and CPU time of the whole make test are quoted in the README.
-     - the README's CI line
-     - runs
+     - Wall and CPU time of the whole make test are quoted in the README. Both are above those of
+       4d05a88 on the same machine: the weakest loop needs a 180 us irr record, and extraction and
+       the new rows add runs.
+     - the README's CI line; ci_time in signoff/pending
+     - runs; open
    * - 18
      - With only the network drawn, the lp and hp wires to the followers carried no capacitance, and
        a large-signal network figure already read 0.3 degrees on the schematic.
@@ -167,12 +171,14 @@ that coverage runs today.
      - The worst of 24 fixed seeds sits 2.2 to 2.85 sigma out, so 2% sigma passes 30 dB by luck only,
        and the pending reason named the pedestal alone.
      - minor
-     - Aim at 1.5% sigma; the reason is written from the budget.
+     - Aim at 1.5% sigma; the reason is written from the budget. The aim is not reached (2.2% at
+       50 mV, 3.3% at 20 mV, sampled).
      - the README's mismatch budget; signoff/pending
-     - runs
+     - runs; open
    * - 20
      - At 20 mV the same mismatch was worse, and with the IF gone the integrator ran to a rail.
      - serious
-     - The matched pair of case 14.
+     - The matched pair of case 14. Every sample relocks within 43.3 us; the worst of 24 at 20 mV
+       reads 26.6 dB.
      - irr_mismatch_low (24 samples, 20 mV) and relock (IF off for 100 us, 8 samples)
-     - runs
+     - runs; relock met, irr_mismatch_low open

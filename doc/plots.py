@@ -59,7 +59,7 @@ def plot_irr(spec_dirs):
     axis.axhline(35, color="k", linewidth=0.8)
     axis.set_xlabel("IF (MHz)")
     axis.set_ylabel("IRR (dB)")
-    axis.set_title("Image rejection, schematic")
+    axis.set_title("Image rejection, extracted network and detectors")
     axis.legend(fontsize=6, ncol=2)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -95,7 +95,7 @@ def plot_lock(spec_dirs):
     t, i, q = outputs(data)
     centres, errors = amplitude_error_db(t, i, q, 2e6, 12e-6)
     time_plot(t, [("vctrl", data["vctrl"], "C0")], centres, errors,
-              "Lock from power-down, tt, 2 MHz, 20 mV, schematic", "lock.png")
+              "Lock from power-down, tt, 2 MHz, 20 mV, extracted core", "lock.png")
 
 
 # SETTLING ACROSS RANGE CHANGES
@@ -110,7 +110,7 @@ def plot_settle(spec_dirs):
     centres, errors = amplitude_error_db(t, i, q, steps, par["t_enable"] + 10e-6)
     time_plot(t, [("vctrl", data["vctrl"], "C0"), ("ready / 4", data["v(ready)"] / 4, "C2")],
               centres, errors,
-              "Enable at 2.4 MHz, to 0.8 MHz and back, tt, 20 mV, schematic", "settle.png")
+              "Enable at 2.4 MHz, to 0.8 MHz and back, tt, 20 mV, extracted core", "settle.png")
 
 
 if __name__ == "__main__":

@@ -13,13 +13,11 @@ crossing of crossings/crossings.toml, on the extracted layouts where a block is 
 
 ## ss_hv_hot, leveldet vin=0.02
 
-    leveldet ss_hv_hot vin=0.02: out_lo=0.96995, out_mid=0.96236, out_hi=0.95443, out_max=0.96291, out_min=0.9618, idd_mid=-8.0646e-06, d_mv=77.317, out_v=0.96236, ripple_mv=0.557, idd_ua=8.0646
-    row detector_slope, met on the schematic: 77.31672 mV (at least 30) at ss_hv_hot vin=0.02
+    leveldet ss_hv_hot vin=0.02: out_lo=0.97073, out_mid=0.96348, out_hi=0.95587, out_max=0.964, out_min=0.96296, idd_mid=-8.0642e-06, d_mv=74.025, out_v=0.96348, ripple_mv=0.5198, idd_ua=8.0642
 
 ## ss_hv_hot, leveldet vin=0.1
 
-    leveldet ss_hv_hot vin=0.1: out_lo=0.79238, out_mid=0.78131, out_hi=0.77101, out_max=0.78309, out_min=0.77935, idd_mid=-8.0636e-06, d_mv=106.48, out_v=0.78131, ripple_mv=1.8707, idd_ua=8.0636
-    row detector_slope, met on the schematic: 106.4799 mV (at least 30) at ss_hv_hot vin=0.1
+    leveldet ss_hv_hot vin=0.1: out_lo=0.79274, out_mid=0.78154, out_hi=0.77114, out_max=0.78353, out_min=0.77949, idd_mid=-8.0632e-06, d_mv=107.68, out_v=0.78154, ripple_mv=2.0204, idd_ua=8.0632
 
 ## ss_hv_hot, erramp_ac 
 
@@ -34,25 +32,25 @@ crossing of crossings/crossings.toml, on the extracted layouts where a block is 
 
 ## ss_hv_hot, irr range=1 fin=2.4e6 vin=0.02
 
-    irr ss_hv_hot fin=2400000.0 range=1.0 vin=0.02: irr_db=61.223, gain_error_pct=0.1508, phase_error_deg=-0.049426, idd_ua=47.193, vctrl_v=1.0304, vctrl_ripple_mv=0.0006396, input_factor=0.71347, amp_ratio_pp_db=0.011167
-    row irr_range_a, met on the schematic: 61.2231 dB (at least 35) at ss_hv_hot fin=2400000.0 range=1.0 vin=0.02
-    row irr_range_b, met on the schematic: 61.2231 dB (at least 35) at ss_hv_hot fin=2400000.0 range=1.0 vin=0.02
-    row irr_centre_a_typical, met on the schematic: 61.2231 dB (at least 40) at ss_hv_hot fin=2400000.0 range=1.0 vin=0.02
-    row irr_centre_b_typical, met on the schematic: 61.2231 dB (at least 40) at ss_hv_hot fin=2400000.0 range=1.0 vin=0.02
-    row supply_current, met on the schematic: 47.1929 uA (at most 50) at ss_hv_hot fin=2400000.0 range=1.0 vin=0.02
-    row amp_ratio_range_a, met on the schematic: 0.0111667 dB (at most 0.2) at ss_hv_hot fin=2400000.0 range=1.0 vin=0.02
-    row amp_ratio_range_b, met on the schematic: 0.0111667 dB (at most 0.2) at ss_hv_hot fin=2400000.0 range=1.0 vin=0.02
+    irr ss_hv_hot fin=2400000.0 range=1.0 vin=0.02: irr_db=65.733, gain_error_pct=0.057707, phase_error_deg=-0.04914, idd_ua=47.192, vctrl_v=1.031, vctrl_ripple_mv=0.0024985, input_factor=0.71376, amp_ratio_pp_db=0.0040216
+    row irr_range_a, met on the schematic: 65.7325 dB (at least 35) at ss_hv_hot fin=2400000.0 range=1.0 vin=0.02
+    row irr_range_b, met on the schematic: 65.7325 dB (at least 35) at ss_hv_hot fin=2400000.0 range=1.0 vin=0.02
+    row irr_centre_a_typical, met on the schematic: 65.7325 dB (at least 40) at ss_hv_hot fin=2400000.0 range=1.0 vin=0.02
+    row irr_centre_b_typical, met on the schematic: 65.7325 dB (at least 40) at ss_hv_hot fin=2400000.0 range=1.0 vin=0.02
+    row supply_current, met on the schematic: 47.1921 uA (at most 50) at ss_hv_hot fin=2400000.0 range=1.0 vin=0.02
+    row amp_ratio_range_a, met on the schematic: 0.00402157 dB (at most 0.2) at ss_hv_hot fin=2400000.0 range=1.0 vin=0.02
+    row amp_ratio_range_b, met on the schematic: 0.00402157 dB (at most 0.2) at ss_hv_hot fin=2400000.0 range=1.0 vin=0.02
 
 ## ss_hv_hot, irr range=0 fin=0.8e6 vin=0.1
 
-    irr ss_hv_hot fin=800000.0 range=0.0 vin=0.1: irr_db=57.633, gain_error_pct=0.03667, phase_error_deg=-0.14902, idd_ua=47.197, vctrl_v=0.82116, vctrl_ripple_mv=0.085036, input_factor=0.6985, amp_ratio_pp_db=1.3088e-06
-    row irr_range_a, met on the schematic: 57.6329 dB (at least 35) at ss_hv_hot fin=800000.0 range=0.0 vin=0.1
-    row irr_range_b, met on the schematic: 57.6329 dB (at least 35) at ss_hv_hot fin=800000.0 range=0.0 vin=0.1
-    row irr_centre_a_typical, met on the schematic: 57.6329 dB (at least 40) at ss_hv_hot fin=800000.0 range=0.0 vin=0.1
-    row irr_centre_b_typical, met on the schematic: 57.6329 dB (at least 40) at ss_hv_hot fin=800000.0 range=0.0 vin=0.1
-    row supply_current, met on the schematic: 47.1969 uA (at most 50) at ss_hv_hot fin=800000.0 range=0.0 vin=0.1
-    row amp_ratio_range_a, met on the schematic: 1.30876e-06 dB (at most 0.2) at ss_hv_hot fin=800000.0 range=0.0 vin=0.1
-    row amp_ratio_range_b, met on the schematic: 1.30876e-06 dB (at most 0.2) at ss_hv_hot fin=800000.0 range=0.0 vin=0.1
+    irr ss_hv_hot fin=800000.0 range=0.0 vin=0.1: irr_db=57.623, gain_error_pct=0.039485, phase_error_deg=-0.14896, idd_ua=47.196, vctrl_v=0.82115, vctrl_ripple_mv=0.08731, input_factor=0.6985, amp_ratio_pp_db=1.0586e-06
+    row irr_range_a, met on the schematic: 57.6225 dB (at least 35) at ss_hv_hot fin=800000.0 range=0.0 vin=0.1
+    row irr_range_b, met on the schematic: 57.6225 dB (at least 35) at ss_hv_hot fin=800000.0 range=0.0 vin=0.1
+    row irr_centre_a_typical, met on the schematic: 57.6225 dB (at least 40) at ss_hv_hot fin=800000.0 range=0.0 vin=0.1
+    row irr_centre_b_typical, met on the schematic: 57.6225 dB (at least 40) at ss_hv_hot fin=800000.0 range=0.0 vin=0.1
+    row supply_current, met on the schematic: 47.1961 uA (at most 50) at ss_hv_hot fin=800000.0 range=0.0 vin=0.1
+    row amp_ratio_range_a, met on the schematic: 1.05857e-06 dB (at most 0.2) at ss_hv_hot fin=800000.0 range=0.0 vin=0.1
+    row amp_ratio_range_b, met on the schematic: 1.05857e-06 dB (at most 0.2) at ss_hv_hot fin=800000.0 range=0.0 vin=0.1
 
 ## ff_lv_cold, rccr_ac range=0
 
@@ -64,13 +62,11 @@ crossing of crossings/crossings.toml, on the extracted layouts where a block is 
 
 ## ff_lv_cold, leveldet vin=0.02
 
-    leveldet ff_lv_cold vin=0.02: out_lo=0.53383, out_mid=0.52244, out_hi=0.51287, out_max=0.524, out_min=0.52075, idd_mid=-7.9957e-06, d_mv=104.45, out_v=0.52244, ripple_mv=1.6248, idd_ua=7.9957
-    row detector_slope, met on the schematic: 104.4532 mV (at least 30) at ff_lv_cold vin=0.02
+    leveldet ff_lv_cold vin=0.02: out_lo=0.53735, out_mid=0.52538, out_hi=0.51526, out_max=0.52694, out_min=0.52374, idd_mid=-7.9952e-06, d_mv=110.05, out_v=0.52538, ripple_mv=1.6029, idd_ua=7.9952
 
 ## ff_lv_cold, leveldet vin=0.1
 
-    leveldet ff_lv_cold vin=0.1: out_lo=0.37772, out_mid=0.36484, out_hi=0.35346, out_max=0.36647, out_min=0.36272, idd_mid=-7.9959e-06, d_mv=120.89, out_v=0.36484, ripple_mv=1.874, idd_ua=7.9959
-    row detector_slope, met on the schematic: 120.8856 mV (at least 30) at ff_lv_cold vin=0.1
+    leveldet ff_lv_cold vin=0.1: out_lo=0.37682, out_mid=0.36374, out_hi=0.35217, out_max=0.36558, out_min=0.36142, idd_mid=-7.9951e-06, d_mv=122.83, out_v=0.36374, ripple_mv=2.0814, idd_ua=7.9951
 
 ## ff_lv_cold, erramp_ac 
 
@@ -85,25 +81,25 @@ crossing of crossings/crossings.toml, on the extracted layouts where a block is 
 
 ## ff_lv_cold, irr range=1 fin=2.4e6 vin=0.02
 
-    irr ff_lv_cold fin=2400000.0 range=1.0 vin=0.02: irr_db=64.749, gain_error_pct=-0.010221, phase_error_deg=-0.066073, idd_ua=45.226, vctrl_v=0.73045, vctrl_ripple_mv=0.0050372, input_factor=0.71365, amp_ratio_pp_db=8.982e-05
-    row irr_range_a, met on the schematic: 64.7486 dB (at least 35) at ff_lv_cold fin=2400000.0 range=1.0 vin=0.02
-    row irr_range_b, met on the schematic: 64.7486 dB (at least 35) at ff_lv_cold fin=2400000.0 range=1.0 vin=0.02
-    row irr_centre_a_typical, met on the schematic: 64.7486 dB (at least 40) at ff_lv_cold fin=2400000.0 range=1.0 vin=0.02
-    row irr_centre_b_typical, met on the schematic: 64.7486 dB (at least 40) at ff_lv_cold fin=2400000.0 range=1.0 vin=0.02
-    row supply_current, met on the schematic: 45.2264 uA (at most 50) at ff_lv_cold fin=2400000.0 range=1.0 vin=0.02
-    row amp_ratio_range_a, met on the schematic: 8.98196e-05 dB (at most 0.2) at ff_lv_cold fin=2400000.0 range=1.0 vin=0.02
-    row amp_ratio_range_b, met on the schematic: 8.98196e-05 dB (at most 0.2) at ff_lv_cold fin=2400000.0 range=1.0 vin=0.02
+    irr ff_lv_cold fin=2400000.0 range=1.0 vin=0.02: irr_db=64.778, gain_error_pct=-0.0048083, phase_error_deg=-0.066053, idd_ua=45.226, vctrl_v=0.73043, vctrl_ripple_mv=0.0052243, input_factor=0.71354, amp_ratio_pp_db=0.00010383
+    row irr_range_a, met on the schematic: 64.7777 dB (at least 35) at ff_lv_cold fin=2400000.0 range=1.0 vin=0.02
+    row irr_range_b, met on the schematic: 64.7777 dB (at least 35) at ff_lv_cold fin=2400000.0 range=1.0 vin=0.02
+    row irr_centre_a_typical, met on the schematic: 64.7777 dB (at least 40) at ff_lv_cold fin=2400000.0 range=1.0 vin=0.02
+    row irr_centre_b_typical, met on the schematic: 64.7777 dB (at least 40) at ff_lv_cold fin=2400000.0 range=1.0 vin=0.02
+    row supply_current, met on the schematic: 45.2261 uA (at most 50) at ff_lv_cold fin=2400000.0 range=1.0 vin=0.02
+    row amp_ratio_range_a, met on the schematic: 0.000103825 dB (at most 0.2) at ff_lv_cold fin=2400000.0 range=1.0 vin=0.02
+    row amp_ratio_range_b, met on the schematic: 0.000103825 dB (at most 0.2) at ff_lv_cold fin=2400000.0 range=1.0 vin=0.02
 
 ## ff_lv_cold, irr range=0 fin=0.8e6 vin=0.1
 
-    irr ff_lv_cold fin=800000.0 range=0.0 vin=0.1: irr_db=46.051, gain_error_pct=-0.0095307, phase_error_deg=-0.57096, idd_ua=45.231, vctrl_v=0.64857, vctrl_ripple_mv=0.1054, input_factor=0.69868, amp_ratio_pp_db=3.568e-09
-    row irr_range_a, met on the schematic: 46.0506 dB (at least 35) at ff_lv_cold fin=800000.0 range=0.0 vin=0.1
-    row irr_range_b, met on the schematic: 46.0506 dB (at least 35) at ff_lv_cold fin=800000.0 range=0.0 vin=0.1
-    row irr_centre_a_typical, met on the schematic: 46.0506 dB (at least 40) at ff_lv_cold fin=800000.0 range=0.0 vin=0.1
-    row irr_centre_b_typical, met on the schematic: 46.0506 dB (at least 40) at ff_lv_cold fin=800000.0 range=0.0 vin=0.1
-    row supply_current, met on the schematic: 45.2308 uA (at most 50) at ff_lv_cold fin=800000.0 range=0.0 vin=0.1
-    row amp_ratio_range_a, met on the schematic: 3.568e-09 dB (at most 0.2) at ff_lv_cold fin=800000.0 range=0.0 vin=0.1
-    row amp_ratio_range_b, met on the schematic: 3.568e-09 dB (at most 0.2) at ff_lv_cold fin=800000.0 range=0.0 vin=0.1
+    irr ff_lv_cold fin=800000.0 range=0.0 vin=0.1: irr_db=46.068, gain_error_pct=-0.0078972, phase_error_deg=-0.56984, idd_ua=45.23, vctrl_v=0.64857, vctrl_ripple_mv=0.1114, input_factor=0.69863, amp_ratio_pp_db=1.0916e-07
+    row irr_range_a, met on the schematic: 46.0677 dB (at least 35) at ff_lv_cold fin=800000.0 range=0.0 vin=0.1
+    row irr_range_b, met on the schematic: 46.0677 dB (at least 35) at ff_lv_cold fin=800000.0 range=0.0 vin=0.1
+    row irr_centre_a_typical, met on the schematic: 46.0677 dB (at least 40) at ff_lv_cold fin=800000.0 range=0.0 vin=0.1
+    row irr_centre_b_typical, met on the schematic: 46.0677 dB (at least 40) at ff_lv_cold fin=800000.0 range=0.0 vin=0.1
+    row supply_current, met on the schematic: 45.2298 uA (at most 50) at ff_lv_cold fin=800000.0 range=0.0 vin=0.1
+    row amp_ratio_range_a, met on the schematic: 1.09156e-07 dB (at most 0.2) at ff_lv_cold fin=800000.0 range=0.0 vin=0.1
+    row amp_ratio_range_b, met on the schematic: 1.09156e-07 dB (at most 0.2) at ff_lv_cold fin=800000.0 range=0.0 vin=0.1
 
 ## ss_rc_low, rccr_ac range=0
 
@@ -115,19 +111,17 @@ crossing of crossings/crossings.toml, on the extracted layouts where a block is 
 
 ## ss_rc_low, leveldet vin=0.02
 
-    leveldet ss_rc_low vin=0.02: out_lo=0.70816, out_mid=0.70459, out_hi=0.70075, out_max=0.70487, out_min=0.70431, idd_mid=-8.039e-06, d_mv=36.924, out_v=0.70459, ripple_mv=0.2783, idd_ua=8.039
-    row detector_slope, met on the schematic: 36.92418 mV (at least 30) at ss_rc_low vin=0.02
+    leveldet ss_rc_low vin=0.02: out_lo=0.70792, out_mid=0.70452, out_hi=0.70085, out_max=0.70478, out_min=0.70426, idd_mid=-8.0382e-06, d_mv=35.247, out_v=0.70452, ripple_mv=0.26015, idd_ua=8.0382
 
 ## ss_rc_low, leveldet vin=0.1
 
-    leveldet ss_rc_low vin=0.1: out_lo=0.57176, out_mid=0.56132, out_hi=0.55204, out_max=0.56284, out_min=0.55966, idd_mid=-8.0383e-06, d_mv=98.249, out_v=0.56132, ripple_mv=1.5928, idd_ua=8.0383
-    row detector_slope, met on the schematic: 98.24853 mV (at least 30) at ss_rc_low vin=0.1
+    leveldet ss_rc_low vin=0.1: out_lo=0.5725, out_mid=0.56185, out_hi=0.5524, out_max=0.56344, out_min=0.56018, idd_mid=-8.0375e-06, d_mv=100.14, out_v=0.56185, ripple_mv=1.6322, idd_ua=8.0375
 
 ## ss_rc_low, erramp_ac 
 
     erramp_ac ss_rc_low: ugb=67811, phase_ugb=-98.093, pm_deg=81.906, dc_gain_db=87.156, ugb_khz=67.811
     row erramp_phase_margin, met on the schematic: 81.9065 deg (at least 55) at ss_rc_low
-    row erramp_dc_gain, met on the schematic: 87.1561 dB (at least 80) at ss_rc_low
+    row erramp_dc_gain, met on the schematic: 87.1562 dB (at least 80) at ss_rc_low
 
 ## ss_rc_low, startup 
 
@@ -136,25 +130,25 @@ crossing of crossings/crossings.toml, on the extracted layouts where a block is 
 
 ## ss_rc_low, irr range=1 fin=2.4e6 vin=0.02
 
-    irr ss_rc_low fin=2400000.0 range=1.0 vin=0.02: the post of bench irr exited with 1: irr_post: error vectors of the window halves differ by 0.310 % (IRR 42.357 dB, 44.329 dB), not settled; see build/crossings/ss_rc_low.irr.range-1_fin-2.4e6_vin-0.02/spec/irr/ss_rc_low_fin_2400000.0_range_1.0_vin_0.02/post.log
-    row irr_range_a, not measured: 1 of 1 runs gave no value: at ss_rc_low fin=2400000.0 range=1.0 vin=0.02, the post of bench irr exited with 1: irr_post: error vectors of the window halves differ by 0.310 % (IRR 42.357 dB, 44.329 dB), not settled; see build/crossings/ss_rc_low.irr.range-1_fin-2.4e6_vin-0.02/spec/irr/ss_rc_low_fin_2400000.0_range_1.0_vin_0.02/post.log
-    row irr_range_b, not measured: 1 of 1 runs gave no value: at ss_rc_low fin=2400000.0 range=1.0 vin=0.02, the post of bench irr exited with 1: irr_post: error vectors of the window halves differ by 0.310 % (IRR 42.357 dB, 44.329 dB), not settled; see build/crossings/ss_rc_low.irr.range-1_fin-2.4e6_vin-0.02/spec/irr/ss_rc_low_fin_2400000.0_range_1.0_vin_0.02/post.log
-    row irr_centre_a_typical, not measured: 1 of 1 runs gave no value: at ss_rc_low fin=2400000.0 range=1.0 vin=0.02, the post of bench irr exited with 1: irr_post: error vectors of the window halves differ by 0.310 % (IRR 42.357 dB, 44.329 dB), not settled; see build/crossings/ss_rc_low.irr.range-1_fin-2.4e6_vin-0.02/spec/irr/ss_rc_low_fin_2400000.0_range_1.0_vin_0.02/post.log
-    row irr_centre_b_typical, not measured: 1 of 1 runs gave no value: at ss_rc_low fin=2400000.0 range=1.0 vin=0.02, the post of bench irr exited with 1: irr_post: error vectors of the window halves differ by 0.310 % (IRR 42.357 dB, 44.329 dB), not settled; see build/crossings/ss_rc_low.irr.range-1_fin-2.4e6_vin-0.02/spec/irr/ss_rc_low_fin_2400000.0_range_1.0_vin_0.02/post.log
-    row supply_current, not measured: 1 of 1 runs gave no value: at ss_rc_low fin=2400000.0 range=1.0 vin=0.02, the post of bench irr exited with 1: irr_post: error vectors of the window halves differ by 0.310 % (IRR 42.357 dB, 44.329 dB), not settled; see build/crossings/ss_rc_low.irr.range-1_fin-2.4e6_vin-0.02/spec/irr/ss_rc_low_fin_2400000.0_range_1.0_vin_0.02/post.log
-    row amp_ratio_range_a, not measured: 1 of 1 runs gave no value: at ss_rc_low fin=2400000.0 range=1.0 vin=0.02, the post of bench irr exited with 1: irr_post: error vectors of the window halves differ by 0.310 % (IRR 42.357 dB, 44.329 dB), not settled; see build/crossings/ss_rc_low.irr.range-1_fin-2.4e6_vin-0.02/spec/irr/ss_rc_low_fin_2400000.0_range_1.0_vin_0.02/post.log
-    row amp_ratio_range_b, not measured: 1 of 1 runs gave no value: at ss_rc_low fin=2400000.0 range=1.0 vin=0.02, the post of bench irr exited with 1: irr_post: error vectors of the window halves differ by 0.310 % (IRR 42.357 dB, 44.329 dB), not settled; see build/crossings/ss_rc_low.irr.range-1_fin-2.4e6_vin-0.02/spec/irr/ss_rc_low_fin_2400000.0_range_1.0_vin_0.02/post.log
+    irr ss_rc_low fin=2400000.0 range=1.0 vin=0.02: irr_db=52.141, gain_error_pct=0.49419, phase_error_deg=-0.0063577, idd_ua=46.048, vctrl_v=0.95574, vctrl_ripple_mv=0.00073918, input_factor=0.72413, amp_ratio_pp_db=0.016593
+    row irr_range_a, met on the schematic: 52.1405 dB (at least 35) at ss_rc_low fin=2400000.0 range=1.0 vin=0.02
+    row irr_range_b, met on the schematic: 52.1405 dB (at least 35) at ss_rc_low fin=2400000.0 range=1.0 vin=0.02
+    row irr_centre_a_typical, met on the schematic: 52.1405 dB (at least 40) at ss_rc_low fin=2400000.0 range=1.0 vin=0.02
+    row irr_centre_b_typical, met on the schematic: 52.1405 dB (at least 40) at ss_rc_low fin=2400000.0 range=1.0 vin=0.02
+    row supply_current, met on the schematic: 46.0476 uA (at most 50) at ss_rc_low fin=2400000.0 range=1.0 vin=0.02
+    row amp_ratio_range_a, met on the schematic: 0.0165931 dB (at most 0.2) at ss_rc_low fin=2400000.0 range=1.0 vin=0.02
+    row amp_ratio_range_b, met on the schematic: 0.0165931 dB (at most 0.2) at ss_rc_low fin=2400000.0 range=1.0 vin=0.02
 
 ## ss_rc_low, irr range=0 fin=0.8e6 vin=0.1
 
-    irr ss_rc_low fin=800000.0 range=0.0 vin=0.1: irr_db=57.033, gain_error_pct=0.0027885, phase_error_deg=-0.16124, idd_ua=46.055, vctrl_v=0.77589, vctrl_ripple_mv=0.096471, input_factor=0.7018, amp_ratio_pp_db=1.2113e-06
-    row irr_range_a, met on the schematic: 57.0329 dB (at least 35) at ss_rc_low fin=800000.0 range=0.0 vin=0.1
-    row irr_range_b, met on the schematic: 57.0329 dB (at least 35) at ss_rc_low fin=800000.0 range=0.0 vin=0.1
-    row irr_centre_a_typical, met on the schematic: 57.0329 dB (at least 40) at ss_rc_low fin=800000.0 range=0.0 vin=0.1
-    row irr_centre_b_typical, met on the schematic: 57.0329 dB (at least 40) at ss_rc_low fin=800000.0 range=0.0 vin=0.1
-    row supply_current, met on the schematic: 46.0551 uA (at most 50) at ss_rc_low fin=800000.0 range=0.0 vin=0.1
-    row amp_ratio_range_a, met on the schematic: 1.21127e-06 dB (at most 0.2) at ss_rc_low fin=800000.0 range=0.0 vin=0.1
-    row amp_ratio_range_b, met on the schematic: 1.21127e-06 dB (at most 0.2) at ss_rc_low fin=800000.0 range=0.0 vin=0.1
+    irr ss_rc_low fin=800000.0 range=0.0 vin=0.1: irr_db=57.013, gain_error_pct=0.0037616, phase_error_deg=-0.1616, idd_ua=46.053, vctrl_v=0.77589, vctrl_ripple_mv=0.094303, input_factor=0.7018, amp_ratio_pp_db=1.0486e-06
+    row irr_range_a, met on the schematic: 57.0132 dB (at least 35) at ss_rc_low fin=800000.0 range=0.0 vin=0.1
+    row irr_range_b, met on the schematic: 57.0132 dB (at least 35) at ss_rc_low fin=800000.0 range=0.0 vin=0.1
+    row irr_centre_a_typical, met on the schematic: 57.0132 dB (at least 40) at ss_rc_low fin=800000.0 range=0.0 vin=0.1
+    row irr_centre_b_typical, met on the schematic: 57.0132 dB (at least 40) at ss_rc_low fin=800000.0 range=0.0 vin=0.1
+    row supply_current, met on the schematic: 46.0535 uA (at most 50) at ss_rc_low fin=800000.0 range=0.0 vin=0.1
+    row amp_ratio_range_a, met on the schematic: 1.04864e-06 dB (at most 0.2) at ss_rc_low fin=800000.0 range=0.0 vin=0.1
+    row amp_ratio_range_b, met on the schematic: 1.04864e-06 dB (at most 0.2) at ss_rc_low fin=800000.0 range=0.0 vin=0.1
 
 ## ff_rc_high, rccr_ac range=0
 
@@ -166,13 +160,11 @@ crossing of crossings/crossings.toml, on the extracted layouts where a block is 
 
 ## ff_rc_high, leveldet vin=0.02
 
-    leveldet ff_rc_high vin=0.02: out_lo=0.7678, out_mid=0.75764, out_hi=0.74903, out_max=0.75934, out_min=0.75578, idd_mid=-8.0305e-06, d_mv=93.546, out_v=0.75764, ripple_mv=1.7806, idd_ua=8.0305
-    row detector_slope, met on the schematic: 93.54629 mV (at least 30) at ff_rc_high vin=0.02
+    leveldet ff_rc_high vin=0.02: out_lo=0.77044, out_mid=0.75961, out_hi=0.75048, out_max=0.76141, out_min=0.75773, idd_mid=-8.0304e-06, d_mv=99.449, out_v=0.75961, ripple_mv=1.8372, idd_ua=8.0304
 
 ## ff_rc_high, leveldet vin=0.1
 
-    leveldet ff_rc_high vin=0.1: out_lo=0.59335, out_mid=0.57892, out_hi=0.56666, out_max=0.5809, out_min=0.57639, idd_mid=-8.0296e-06, d_mv=133.01, out_v=0.57892, ripple_mv=2.2558, idd_ua=8.0296
-    row detector_slope, met on the schematic: 133.0144 mV (at least 30) at ff_rc_high vin=0.1
+    leveldet ff_rc_high vin=0.1: out_lo=0.59205, out_mid=0.57732, out_hi=0.56476, out_max=0.57959, out_min=0.57446, idd_mid=-8.0293e-06, d_mv=135.96, out_v=0.57732, ripple_mv=2.5697, idd_ua=8.0293
 
 ## ff_rc_high, erramp_ac 
 
@@ -187,22 +179,22 @@ crossing of crossings/crossings.toml, on the extracted layouts where a block is 
 
 ## ff_rc_high, irr range=1 fin=2.4e6 vin=0.02
 
-    irr ff_rc_high fin=2400000.0 range=1.0 vin=0.02: irr_db=60.822, gain_error_pct=-0.014392, phase_error_deg=-0.10392, idd_ua=46.729, vctrl_v=0.76014, vctrl_ripple_mv=0.0050332, input_factor=0.70169, amp_ratio_pp_db=9.5179e-05
-    row irr_range_a, met on the schematic: 60.8221 dB (at least 35) at ff_rc_high fin=2400000.0 range=1.0 vin=0.02
-    row irr_range_b, met on the schematic: 60.8221 dB (at least 35) at ff_rc_high fin=2400000.0 range=1.0 vin=0.02
-    row irr_centre_a_typical, met on the schematic: 60.8221 dB (at least 40) at ff_rc_high fin=2400000.0 range=1.0 vin=0.02
-    row irr_centre_b_typical, met on the schematic: 60.8221 dB (at least 40) at ff_rc_high fin=2400000.0 range=1.0 vin=0.02
+    irr ff_rc_high fin=2400000.0 range=1.0 vin=0.02: irr_db=60.839, gain_error_pct=-0.0076954, phase_error_deg=-0.10395, idd_ua=46.729, vctrl_v=0.76013, vctrl_ripple_mv=0.005428, input_factor=0.70162, amp_ratio_pp_db=0.0001073
+    row irr_range_a, met on the schematic: 60.839 dB (at least 35) at ff_rc_high fin=2400000.0 range=1.0 vin=0.02
+    row irr_range_b, met on the schematic: 60.839 dB (at least 35) at ff_rc_high fin=2400000.0 range=1.0 vin=0.02
+    row irr_centre_a_typical, met on the schematic: 60.839 dB (at least 40) at ff_rc_high fin=2400000.0 range=1.0 vin=0.02
+    row irr_centre_b_typical, met on the schematic: 60.839 dB (at least 40) at ff_rc_high fin=2400000.0 range=1.0 vin=0.02
     row supply_current, met on the schematic: 46.7293 uA (at most 50) at ff_rc_high fin=2400000.0 range=1.0 vin=0.02
-    row amp_ratio_range_a, met on the schematic: 9.51793e-05 dB (at most 0.2) at ff_rc_high fin=2400000.0 range=1.0 vin=0.02
-    row amp_ratio_range_b, met on the schematic: 9.51793e-05 dB (at most 0.2) at ff_rc_high fin=2400000.0 range=1.0 vin=0.02
+    row amp_ratio_range_a, met on the schematic: 0.000107299 dB (at most 0.2) at ff_rc_high fin=2400000.0 range=1.0 vin=0.02
+    row amp_ratio_range_b, met on the schematic: 0.000107299 dB (at most 0.2) at ff_rc_high fin=2400000.0 range=1.0 vin=0.02
 
 ## ff_rc_high, irr range=0 fin=0.8e6 vin=0.1
 
-    irr ff_rc_high fin=800000.0 range=0.0 vin=0.1: irr_db=47.492, gain_error_pct=0.013713, phase_error_deg=-0.4836, idd_ua=46.732, vctrl_v=0.66864, vctrl_ripple_mv=0.094978, input_factor=0.69353, amp_ratio_pp_db=1.3816e-07
-    row irr_range_a, met on the schematic: 47.4922 dB (at least 35) at ff_rc_high fin=800000.0 range=0.0 vin=0.1
-    row irr_range_b, met on the schematic: 47.4922 dB (at least 35) at ff_rc_high fin=800000.0 range=0.0 vin=0.1
-    row irr_centre_a_typical, met on the schematic: 47.4922 dB (at least 40) at ff_rc_high fin=800000.0 range=0.0 vin=0.1
-    row irr_centre_b_typical, met on the schematic: 47.4922 dB (at least 40) at ff_rc_high fin=800000.0 range=0.0 vin=0.1
-    row supply_current, met on the schematic: 46.7318 uA (at most 50) at ff_rc_high fin=800000.0 range=0.0 vin=0.1
-    row amp_ratio_range_a, met on the schematic: 1.38157e-07 dB (at most 0.2) at ff_rc_high fin=800000.0 range=0.0 vin=0.1
-    row amp_ratio_range_b, met on the schematic: 1.38157e-07 dB (at most 0.2) at ff_rc_high fin=800000.0 range=0.0 vin=0.1
+    irr ff_rc_high fin=800000.0 range=0.0 vin=0.1: irr_db=47.49, gain_error_pct=0.049263, phase_error_deg=-0.48296, idd_ua=46.731, vctrl_v=0.66858, vctrl_ripple_mv=0.1023, input_factor=0.69357, amp_ratio_pp_db=1.7945e-07
+    row irr_range_a, met on the schematic: 47.49 dB (at least 35) at ff_rc_high fin=800000.0 range=0.0 vin=0.1
+    row irr_range_b, met on the schematic: 47.49 dB (at least 35) at ff_rc_high fin=800000.0 range=0.0 vin=0.1
+    row irr_centre_a_typical, met on the schematic: 47.49 dB (at least 40) at ff_rc_high fin=800000.0 range=0.0 vin=0.1
+    row irr_centre_b_typical, met on the schematic: 47.49 dB (at least 40) at ff_rc_high fin=800000.0 range=0.0 vin=0.1
+    row supply_current, met on the schematic: 46.7313 uA (at most 50) at ff_rc_high fin=800000.0 range=0.0 vin=0.1
+    row amp_ratio_range_a, met on the schematic: 1.79454e-07 dB (at most 0.2) at ff_rc_high fin=800000.0 range=0.0 vin=0.1
+    row amp_ratio_range_b, met on the schematic: 1.79454e-07 dB (at most 0.2) at ff_rc_high fin=800000.0 range=0.0 vin=0.1
