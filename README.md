@@ -17,73 +17,184 @@ VCRs. There is no trim.
             |  erramp    |<---| leveldet I |<---------| leveldet Q    |
             | integrator |    | gain, rect |  det_i   | gain, rect    |
             +-----^------+    +------------+  det_q   +---------------+
-                  | hold             ^ ib_*
+                  | hold             ^ ib_det (one line for both)
    clk, en, range_sel -> ctrl -> pd, hold, range, ready;  ibias, pd -> bias
 ```
 
+The RC-CR network and both level detectors are drawn in Magic; the followers, the error amplifier
+and the bias stay schematics with estimated wire loads. Both detectors hang on one bias line, their
+inputs are AC coupled, and each loads its rectifier on vdd directly, so that no mirror or level
+shift stands between the rectifier and the error amplifier. A 500 kOhm and 1 pF filter between the
+error amplifier and the VCR gates holds the detectors' 2f ripple off vctrl.
+
 ## Results
 
-Every figure below is from ngspice on the schematic (nothing is drawn yet), with the kit's devices
-and estimated wire loads. They come from the sign-off run of `.ci/run` (`make test`) in a fresh
-clone, on the circuits and benches of this commit, which ended SIGNOFF OPEN with the misses of `signoff/pending`. That whole run,
-pytest and the planted fault included, took 12 min 47 s on 8 cores. One bench at one corner is
-rerun with `make sim`.
+The figures below come from one `.ci/run` in a clean clone of 8cb7048, with an empty HOME, on the
+8-core build machine (the CI run), unless a line names another run. Every bench of
+signoff/leiden_iq.toml simulates the extracted layouts of the RC-CR network and both detectors
+(parasitic capacitance); the followers, the error amplifier and the bias are schematics, which is
+why the sign-off tool calls the rows "met on the schematic". Each row is taken at every one of the
+five corners unless its condition says otherwise.
 
-| Row | Condition | tt | Worst of five corners | Limit | State |
+| Row | Condition | Limit | Worst | Where | State |
 |---|---|---|---|---|---|
-| irr_range_a | 0.8, 1.0, 1.2 MHz; 20 and 100 mV | 54.7 dB | 41.6 dB (ff_cold, 0.8 MHz, 20 mV) | at least 35 dB | met, schematic |
-| irr_range_b | 1.6, 2.0, 2.4 MHz; 20 and 100 mV | 51.9 dB | 44.4 dB (ff_cold, 1.6 MHz, 100 mV) | at least 35 dB | met, schematic |
-| irr_centre_a_typical | 1.0 MHz, tt | 65.2 dB | | at least 40 dB | met, schematic |
-| irr_centre_b_typical | 2.0 MHz, tt | 52.2 dB | | at least 40 dB | met, schematic |
-| irr_mismatch | 2.0 MHz, 50 mV, 24 samples, tt | 13.4 dB | | at least 30 dB | missed, pending |
-| settle_enable | top edge of each range, 20 mV | 13.4 us | 29.9 us (ss_hot, range B) | at most 100 us | met, schematic |
-| settle_range | to the other range and back, 20 mV | 6.6 us | 20.7 us (ss_hot, range B) | at most 100 us | met, schematic |
-| erramp_phase_margin | unity gain, real load | 80.7 deg | 72.5 deg (ff_hot) | at least 55 deg | met, schematic |
-| bias_startup | pd release | 0.18 us | 0.19 us (ss_hot) | at most 10 us | met, schematic |
-| supply_current | range B, 1.8 V, 27 C | 41.6 uA | | at most 50 uA | met, schematic |
-| vctrl_monotonic (stretch) | five steps across each range, 50 mV | 29.3 mV | 16.4 mV (ff_cold) | at least 0 | met, schematic |
-| model_agreement, model_irr_range_b | | | | | not built, pending |
-| logic_bench, logic_reset, flow_* | | | | | not built, pending |
-| detector_slope (own) | D at 20, 50, 100 mV, 1 MHz | 114 mV | 82 mV (ff_hot, 20 mV) | at least 30 mV | met, schematic |
-| erramp_dc_gain (own) | | 87.3 dB | 86.2 dB (ss_cold) | at least 80 dB | met, schematic |
-| ready_error (own) | each ready edge, 20 mV | 0.005 dB | 0.033 dB (ff_cold) | at most 0.2 dB | met, schematic |
-| amp_ratio_range_a/b (own) | I/Q ratio p-p in the fit window | 5e-5 dB | 1.3e-4 dB (ss_hot) | at most 0.2 dB | met, schematic |
-| settle_range_strong (own) | range B start, 100 mV, through 0.8 MHz | 5.7 us | 12.1 us (ss_hot) | at most 100 us | met, schematic |
+| irr_range_a | 0.8, 1.0, 1.2 MHz; 20 and 100 mV | at least 35 dB | 44.6 dB | ff_cold, 0.8 MHz, 100 mV | met |
+| irr_range_b | 1.6, 2.0, 2.4 MHz; 20 and 100 mV | at least 35 dB | 43.1 dB | ff_cold, 1.6 MHz, 100 mV | met |
+| irr_centre_a_typical | tt, 1 MHz | at least 40 dB | 55.7 dB | 100 mV | met |
+| irr_centre_b_typical | tt, 2 MHz | at least 40 dB | 54.8 dB | 100 mV | met |
+| irr_mismatch | tt, 2 MHz, 50 mV, worst of 24 fixed seeds | at least 30 dB | 31.3 dB | sample 16 | met |
+| irr_mismatch_low | tt, 2 MHz, 20 mV, worst of 24 fixed seeds | at least 30 dB | 26.6 dB | sample 4 | **missed**, in signoff/pending |
+| settle_enable | enable at the top edge of the range, 20 mV | at most 100 us | 87.7 us | ss_hot, range B | met |
+| settle_range | range change to the bottom edge of the other range, 20 mV | at most 100 us | 78.8 us | ss_hot, range B | met |
+| settle_range_strong | the same at 100 mV | at most 100 us | 45.1 us | ss_hot | met |
+| ready_error | I/Q amplitude error at each rising edge of ready, 20 mV | at most 0.2 dB | 0.130 dB | ss_hot, range B | met |
+| amp_ratio_range_a, _b | cycle-by-cycle I/Q ratio, peak-to-peak in the fit window | at most 0.2 dB | 0.0015, 0.0087 dB | ss_hot, 20 mV | met |
+| loop_overshoot | vctrl after a 5% IF step at the bottom edge, 20 and 100 mV | at most 25% | 16.8% | ff_cold, range A, 20 mV | met |
+| relock | tt, IF off for 100 us, 20 mV, 8 fixed seeds | at most 100 us | 43.3 us | range B, sample 4 | met |
+| erramp_phase_margin | error amplifier with the filter and VCR gates as load | at least 55 degrees | 83.0 degrees | ff_hot | met |
+| erramp_dc_gain | the same | at least 80 dB | 86.2 dB | ss_cold | met |
+| bias_startup | bias currents within 5% after power-down release | at most 10 us | 0.19 us | ss_hot | met |
+| supply_current | range B, 1.8 V, 27 C | at most 50 uA | 46.4 uA | 1.6 MHz, 20 mV | met |
+| vctrl_monotonic (stretch) | five steps across each range, 50 mV | at least 0 | 17.4 mV | ff_cold, range A | met |
+| detector_slope | leveldet alone, extracted, 1 MHz, 20 to 100 mV | at least 30 mV | 48.1 mV | ff_hot, 20 mV | met |
+| rccr_phase | rccr alone, extracted, small signal at equal amplitude | at most 0.15 degrees | 0.098 degrees | ss_hot, range A | met |
+| model_agreement, logic_bench, logic_reset, flow_route, flow_setup_slack, flow_hold_slack | | | | | not built yet, in signoff/pending |
 
-Other figures of the same irr runs, over both ranges and both amplitudes: vctrl at lock 0.69 to
-0.81 V at tt and 0.62 to 1.00 V over the corners, input factor 0.67 to 0.79, phase error at most
-0.29 degrees at tt and 0.92 degrees at ff_cold, 0.8 MHz, and 2f ripple on vctrl at most 3.3 mV peak
-at tt and 5.0 mV at ff_cold, 0.8 MHz, 100 mV.
+Both drawn blocks pass DRC and LVS in their own configurations (signoff/rccr.toml and
+signoff/leveldet.toml, SIGNOFF PASS each), and the planted faults are caught: the error amplifier's
+Cc returned to n1 fails erramp_phase_margin (13.7 to 25.8 degrees over the five corners, erramp_ac
+run by signoff sim on a patched copy), and a long LP strap in the network's layout fails rccr_phase.
 
 ![IRR over frequency](doc/irr.png)
+
 ![Lock from power-down](doc/lock.png)
+
 ![Settling across range changes](doc/settle.png)
 
-The plots are drawn by `doc/plots.py` from that run (`make plots` draws them from the last
+The plots are drawn by `doc/plots.py` from the CI run (`make plots` draws them from the last
 `make test`).
+
+### Mismatch budget
+
+The detector pair's contributors at tt, 1 MHz, with the schematic detector (`make budget`: each
+device of one detector shifted by 1 mV of gate voltage or 1% of resistance in the leveldet bench,
+times the kit's mismatch sigma for that device's size). Each figure is the sigma of one detector's
+output scale error in percent of amplitude, that is its output change over D; an offset enters as
+offset / D (0.83% per mV at 20 mV, 1.09% per mV at 50 mV), and a scale error as output level / D.
+Since both detectors share one bias line, the bias itself adds nothing to the difference between
+them. There is no output mirror and no level-shift diode any more: the load sits on vdd.
+
+| Contributor | Devices | 20 mV (D 121 mV, output 0.76 V) | 50 mV (D 91 mV, output 0.65 V) |
+|---|---|---|---|
+| rectifier pairs on stage 2, small side | w=2.8 l=5.6, 0.85 mV | 0.80% | 0.42% |
+| rectifier pairs on stage 1, small side | w=2.8 l=5.6, 0.85 mV | 0.75% | 1.06% |
+| rectifier pairs on stage 2, large side | w=11.2 l=2.8, 0.60 mV | 0.56% | 0.30% |
+| rectifier pairs on stage 1, large side | w=11.2 l=2.8, 0.60 mV | 0.52% | 0.74% |
+| rectifier tails | stacks of four 2/20, 0.53 mV each | 0.17% | 0.35% |
+| output load Ro | 13 x 100 um, 0.10% | 0.18% | 0.34% |
+| stage 1 pair | 2 x 20/2 a side, 0.38 mV | 0.25% | 0.01% |
+| stage 1 loads | 120 um, 0.32% | 0.24% | 0.21% |
+| stage 2 loads | 140 um, 0.29% | 0.19% | 0.12% |
+| output buffer | 16/20, 0.19 mV | 0.13% | 0.17% |
+| stage 1 tail | 8 units of 2 x 1/20 | 0.11% | 0.11% |
+| buffer sink | 4 units of 2 x 1/20 | 0.08% | 0.10% |
+| stage 2 tail | 16 units of 2 x 1/20 | 0.07% | 0.05% |
+| stage 2 pair | 2 x 4/1 a side, 1.19 mV | 0.08% | 0.02% |
+| common-mode and input bias resistors, bias units | | under 0.01% | under 0.01% |
+| **one detector** | | **1.43%** | **1.52%** |
+| **the pair**, times the square root of 2 | | **2.03%** | **2.14%** |
+| error amplifier input pair | sampled, erramp_ac at tt with --samples 24: 0.32 mV | 0.27% | 0.35% |
+| **I/Q amplitude error, by budget** | | **2.05%** | **2.17%** |
+| I/Q amplitude error, sampled | irr at tt, 2 MHz, range B, 24 fixed seeds, CI run | 3.27% | 2.22% |
+| I/Q phase error, sampled | the same | 0.40 degrees | 0.40 degrees |
+
+The phase error comes from the network: the VCR units' threshold mismatch (0.5/5 lvt) gives about
+0.23 degrees sigma by hand from the kit's sigma and the overdrive at lock, and the MIM ratios about
+0.02%; the sampled run reads 0.40 degrees, more than that hand figure explains. At 50 mV the budget and the sampled run agree (2.17% against 2.22%). At 20 mV the sampled
+figure is higher than the budget, because the irr run sits at 2 MHz, where D is lower than at the
+budget's 1 MHz, and sample 4 (-9.3%) lies 2.9 sigma out.
+
+IRR is about 4 / (gain error^2 + phase error^2), so 30 dB is 6.3% of amplitude error with no phase
+error, and 32 dB is 5.0%. The worst of 24 fixed seeds sits about 2.2 sigma out for a median seed set
+and up to 2.85 sigma for an unlucky one, so 30 dB needs 2.2 to 2.9% sigma, and 2 dB of margin 1.8
+to 2.3%. The static pair, sampled, leaves 2.2% at 50 mV and 3.3% at 20 mV: static matching does not
+give 2 dB of margin. At 50 mV irr_mismatch holds with 1.3 dB (31.3 dB, sample 16 at +5.5%), which an
+unlucky seed set would not leave; at 20 mV irr_mismatch_low misses. The largest terms are the
+unbalanced rectifier pairs, whose offset moves their threshold of about 75 mV; four times their
+area halved them but took the second stage's pole under 2.4 MHz (failures log, Detector matching,
+attempt 2).
+
+The chopped alternative was built: each detector stepped through I, Q, -I and -Q on a 5.33 MHz
+clock divided from 16 MHz, with the rectified currents exchanged ahead of the load and the error
+amplifier settled first. It read 30.2 dB at tt, 0.889 MHz, 100 mV with no mismatch at all, because
+the rectifiers' 2f, 6f and 10f alias against the chopper's edges wherever (4k + 2) times the IF is a
+multiple of 5.33 MHz, and no rate from 16 MHz avoids both those aliases and the rotation's own odd
+harmonics across both ranges; each chopped bench took 2 to 3 times the CPU time. It was dropped
+before its spurs at the IF plus and minus the chopping frequency were measured, so they are not
+stated. irr_mismatch_low stays in signoff/pending with this budget as its reason.
 
 ### Loop gain
 
-The loop crosses over at fc = fu D / Vov, where fu is the error amplifier's unity-gain frequency, D
-the detector slope and Vov the VCRs' effective overdrive, -1 / (d ln R / d vctrl), at the lock
-point. The table takes fu from erramp_ac, D from the leveldet bench at 1 MHz and Vov from a DC sweep
-of one VCR device at the lock points of the irr runs, so fc is an estimate from block figures.
+The loop crosses over at fc = fu D / Vov, where fu is the error amplifier's unity-gain frequency,
+D the detector slope and Vov the VCRs' effective overdrive G / (dG / dvctrl) at the lock point. The
+table takes fu from erramp_ac and D from the leveldet bench at 1 MHz in the CI run, and Vov from the
+vcr_dc bench (`signoff sim crossings/crossings.toml vcr_dc --at vg=...`) at the vctrl where the CI
+run's irr locked at 0.8 MHz (range A, 100 mV) and at 2.4 MHz (range B, 20 mV), so fc is an estimate
+from block figures.
 
-| Corner | fu (kHz) | D (mV per neper) | Vov at lock (V) | fc (kHz) |
+| Corner | fu (kHz) | D at 20 and 100 mV (mV per neper) | Vov at 0.8 and 2.4 MHz (V) | fc, strongest and weakest (kHz) |
 |---|---|---|---|---|
-| tt | 157 | 114 to 165 | 0.23 to 0.36 | 50 to 112 |
-| ss_cold | 181 | 127 to 164 | 0.19 to 0.28 | 81 to 157 |
-| ss_hot | 137 | 149 to 152 | 0.37 to 0.61 | 33 to 55 |
-| ff_cold | 198 | 99 to 140 | 0.14 to 0.20 | 100 to 205 |
-| ff_hot | 152 | 82 to 150 | 0.25 to 0.39 | 32 to 92 |
+| tt | 68.0 | 116, 116 | 0.25, 0.39 | 32, 20 |
+| ss_cold | 72.7 | 121, 141 | 0.21, 0.33 | 48, 27 |
+| ss_hot | 56.8 | 106, 122 | 0.43, 0.72 | 16, 8.3 |
+| ff_cold | 88.6 | 107, 107 | 0.14, 0.21 | 68, 47 |
+| ff_hot | 69.0 | 48, 93 | 0.26, 0.42 | 25, 8.0 |
 
-The error amplifier's fu spreads 1.45 times over the corners and is part of the span. The strong
-end sits above the plan's 120 kHz, because D is about four times the 30 mV floor that the plan
-assumed, and the 2f ripple on vctrl at ff_cold, 0.8 MHz is larger than its 0.5% of Vov. Both are on
-the pending list. Each detector drives the error amplifier's 5 pF input pair through a 1 uA
-follower, which puts that pole near 800 kHz by estimate from the follower's gm. The settle waveforms at
-tt, 20 mV, and ff_cold, 100 mV, show one small overshoot and no ringing, and at every corner the
-cycle-by-cycle amplitude ratio stays under 2e-4 dB p-p.
+The loop spans about 8 times in crossover, mostly through Vov (0.14 to 0.72 V). At the weak end D at
+2.4 MHz is lower than at 1 MHz (74 mV per neper at ss_hot, 20 mV, extracted), and the irr record at
+ss_hot, 2.4 MHz, 20 mV decays with 30 us, a crossover of 5.3 kHz; that run needs 180 us to settle to
+the fit's precision, and the enable settling there takes 87.7 us of the 100 allowed. The strong end
+is held by the overshoot row:
+
+| Corner | range A, 20 mV | range A, 100 mV | range B, 20 mV | range B, 100 mV |
+|---|---|---|---|---|
+| tt | 0.15% | 0.75% | 0.15% | 0.76% |
+| ss_cold | 0.15% | 0.81% | 0.15% | 0.97% |
+| ss_hot | 0.91% | 0.85% | 1.36% | 0.99% |
+| ff_cold | 16.8% | 14.8% | 14.1% | 12.4% |
+| ff_hot | 0.88% | 0.87% | 1.17% | 0.80% |
+
+(loop_overshoot, CI run.) The filter and Rz of 250 kOhm hold the detectors' 2f ripple on vctrl to
+0.15 mV at ff_cold, 0.8 MHz, 100 mV (irr's vctrl_ripple_mv, CI run). A loop gain that does not follow
+Vov was tried (failures log, Loop) and is open; it is what would let the benches' records shrink.
+
+### Layout
+
+| Block | Script | Area | Checks |
+|---|---|---|---|
+| rccr, the RC-CR network with both ranges | layout/rccr.tcl | 39,067 um2 | DRC, LVS, rccr_phase |
+| leveldet, one level detector (two placed) | layout/leveldet.tcl | 24,936 um2 | DRC, LVS, detector_slope |
+| drawn core, rccr and two detectors | | 88,939 um2 (0.089 mm2) | |
+
+The followers, the error amplifier, the bias block and the wiring between the blocks are not drawn,
+so the core area of the whole IP is not known yet.
+
+![RC-CR network layout](doc/rccr_layout.png)
+
+![Level detector layout](doc/leveldet_layout.png)
+
+### CI time
+
+`.ci/run` in a clean clone of 8cb7048 with an empty HOME, on the 8-core build machine, timed with
+/usr/bin/time: 36.6 min of wall time and 279 min of CPU time (user), SIGNOFF OPEN for leiden_iq (17
+of 24 spec items, every failure on the pending list) and SIGNOFF PASS for rccr and leveldet. Only
+this README and the ci_time row of the pending list changed after that commit. A clean clone of
+4d05a88 measured the same way on the same machine took 23.5 min and 130 min, with other work beside
+it; this run had none. The irr runs take about two thirds of the time (their run folders' start and
+end times summed): 108 runs of 180 us, against 84 of 150 us then, on netlists with the extracted
+parasitics. The record had to grow for the weakest loop, and relock, loopstep and irr_mismatch_low
+are new. The CPU time is more than twice that of 4d05a88 and the wall time is over the 30 minutes
+that CI aims at: both stand in signoff/pending as ci_time.
 
 ## Signal interface
 
@@ -121,22 +232,30 @@ Run the main bench (IRR, range B centre, 50 mV) at the typical corner:
 
     make sim BENCH=irr CORNER=tt AT="range=1 fin=2e6 vin=0.05"
 
-It leaves the mismatch samples out; `SAMPLES=24` runs them.
+It leaves the mismatch samples out; `SAMPLES=24` runs them. `make layout` draws the network and the
+detector into build/layout/, and every bench of signoff/leiden_iq.toml simulates their extracted
+netlists.
 
-Run the tests (pytest on the measurement code, then the whole sign-off run):
+Run the tests (pytest on the measurement code, then `signoff run` on every configuration in
+signoff/, which fails if any ends in SIGNOFF FAIL):
 
     make test
 
-`.ci/run` installs what the tests need and runs `make test`.
+`.ci/run` installs what the tests need and runs `make test`. Two longer runs stay outside CI:
+`make crossings` writes doc/crossings.md, and `make budget` prints the detector pair's mismatch
+budget. `signoff sim crossings/crossings.toml vcr_dc --corner CORNER --at vg=V` prints the VCRs'
+effective overdrive at a control voltage, for the loop gain table.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | circuit/ | one SPICE subcircuit a block, and the top level leiden_iq.spice |
+| layout/ | one Magic script a drawn block, and the script that draws the pictures |
 | rtl/ctrl.sv | the sequencer |
 | benches/ | ngspice decks, one a figure group |
-| measure/ | sine fit, IRR and settling time, run after the irr and settle decks |
+| measure/ | sine fit, IRR, settling, loop step, relock and the mismatch budget, run after or as benches |
 | tests/ | pytest cases for measure/, their inputs in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | the locked limits, the configuration with the project's own rows, and the pending list |
-| doc/ | datasheet plots, the design review and the failures log |
+| signoff/ | the locked limits, the configurations with the project's own rows, and the pending list |
+| crossings/ | the configuration of the runs outside CI |
+| doc/ | datasheet plots, layout pictures, the design review, the failures log and the crossings |
