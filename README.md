@@ -151,9 +151,11 @@ from block figures.
 | ff_hot | 69.0 | 48, 93 | 0.26, 0.42 | 25, 8.0 |
 
 The loop spans about 8 times in crossover, mostly through Vov (0.14 to 0.72 V). At the weak end D at
-2.4 MHz is lower than at 1 MHz (74 mV per neper at ss_hot, 20 mV, extracted), and the irr record at
-ss_hot, 2.4 MHz, 20 mV decays with 30 us, a crossover of 5.3 kHz; that run needs 180 us to settle to
-the fit's precision, and the enable settling there takes 87.7 us of the 100 allowed. The strong end
+2.4 MHz is lower than at 1 MHz: 74 mV per neper at ss_hot, 20 mV, on the extracted detector (signoff
+sim of the leveldet bench at fin 2.4 MHz). The I/Q amplitude error of the irr run at ss_hot, 2.4 MHz,
+20 mV decays with a time constant of 30 us (signoff sim of that point, read from its record), a
+crossover of 5.3 kHz. That run needs 180 us to settle to the fit's precision, and the enable
+settling there takes 87.7 us of the 100 allowed (CI run). The strong end
 is held by the overshoot row:
 
 | Corner | range A, 20 mV | range A, 100 mV | range B, 20 mV | range B, 100 mV |
@@ -165,7 +167,9 @@ is held by the overshoot row:
 | ff_hot | 0.88% | 0.87% | 1.17% | 0.80% |
 
 (loop_overshoot, CI run.) The filter and Rz of 250 kOhm hold the detectors' 2f ripple on vctrl to
-0.15 mV at ff_cold, 0.8 MHz, 100 mV (irr's vctrl_ripple_mv, CI run). A loop gain that does not follow
+0.15 mV of amplitude at ff_cold, 0.8 MHz, 100 mV (irr's vctrl_ripple_mv, CI run). The record of that
+run shows 0.48 mV peak-to-peak over its last 10 us, with a 4f part of about the same size, 0.35% of
+the 0.14 V of Vov there. A loop gain that does not follow
 Vov was tried (failures log, Loop) and is open; it is what would let the benches' records shrink.
 
 ### Layout

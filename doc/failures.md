@@ -49,6 +49,7 @@ Each entry is a failure met while building leiden-iq, with its cause and the fix
 - **The first relock script read a loop held at a rail as relocked within 2 us.** Two mismatch samples ran vctrl to vdd while the IF was off and stayed there with a steady I/Q ratio of -13.6 dB, which is its own final value. The script fails when vctrl ends within 0.3 V of a rail.
 - **Relock after the IF gap is slow or missing in most mismatch samples** (relock at tt, 20 mV, 8 samples). With no IF the detectors' zero-signal mismatch (34 mV in range A, sample 1) runs vctrl to a rail, and n1 winds up by about 0.4 V. Unwinding it through the second stage's gate capacitance and Cc takes about 25 us before vctrl moves, about twice as long as with the first 5.4 pF by estimate. Range A relocks in 10 to 82 us in six samples and stays at vdd in two; range B relocks in 14 to 37 us in three, has not settled 110 us after the IF returns in three, and stays at vdd in two. The nominal circuit relocks in 0.7 to 5.8 us at every corner. Matched detectors remove most of the drive to the rail; a clamp on n1 would shorten the unwinding. With the matched detectors of attempt 2 the eight samples relock within 30.5 us in range B and 25.2 us in range A (relock, tt, 20 mV).
 - **The weakest loop had not settled at the end of the 150 us irr record** (signoff run of the whole project, irr at ss_hot, 2.4 MHz, range B, 20 mV, extracted core: window halves 0.172% apart, 50.1 and 52.8 dB), and loopstep at ss_hot, 1.6 MHz, 20 mV still moved 1.5 mV in the 5 us before its step. The amplitude error there decays with a single time constant of 30 us: fu D / Vov = 57 kHz x 74 mV per neper x 1.39 per V gives a crossover of 5.9 kHz, where the strongest loop (ff_cold, 0.8 MHz) crosses near 65 kHz. Most of the spread is the VCRs' effective overdrive G / (dG / dvctrl), 0.15 V at ff_cold, 0.8 MHz against 0.71 V at ss_hot, 2.4 MHz, where mobility is lowest and the conductance highest; the detector slope spreads 1.4 times and fu 1.6 times. The preset replica, a diode at 2 uA, also started that loop at 0.80 V against a lock point of 1.11 V, 5.6 dB off, because a diode's overdrive goes as 1 / sqrt(mobility) and the VCR's as 1 / mobility. The preset now runs at 3 uA (0.89 V at ss_hot, 0.78 V at ff_cold, whose loop is ten times faster), which brings the 1.6 MHz loopstep to 1.4% overshoot, and the irr record is 180 us: the same point then reads 59.5 dB with the halves agreeing.
+- **With the 3 uA preset, loopstep at ff_hot, 20 mV, was not locked at its step** (CI run: vctrl moved -5.8 mV in range A and -6.0 mV in range B in the 5 us before the step at 50 us). There the preset starts 0.11 V above the lock point at the bottom edge of the range, vctrl first rises for about 6 us after hold falls, and the approach undershoots by 3 mV and creeps back over about 40 us. The step now comes at 80 us, after 68 us of lock; ff_hot then reads 0.88 and 1.17% of overshoot, and the strongest loop (ff_cold) is unchanged at 16.8%.
 - **A tail that tracks the VCR overdrive made the error amplifier's offset follow its output.** An lvt follower of out with 865 kOhm under its source, mirrored twice into the tail, gave tail currents that track Vov within 25% over the corners and should have raised the weakest loop about 2.5 times. But the load mirror's diode, with its 630 kOhm degeneration, moves with the tail, while the second stage's current stayed fixed, so the DC gain at the output fell from 87 to 50 dB (erramp_ac, vout 0.8 V), and irr at ss_hot, 2.4 MHz, 20 mV read 2.99% of gain error, 36.5 dB. Scaling the second stage's current with the same follower fed a current controlled by out back into out, positive feedback stronger than the stage's output conductance: the phase margin read -35 to -37 degrees. The fixed tail stays; the loop's spread is open, and a normalised loop (an exponential map from the integrator to vctrl, or a tail current that tracks Vov folded away from the load) is the next design to try.
 
 ## Detector matching
