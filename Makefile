@@ -12,7 +12,7 @@ PYTHON  := $(VENV)/bin/python
 # the post scripts run as python3, so the venv goes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl layout layout-png sim test pytest signoff crossings budget plots clean
+.PHONY: all venv rtl layout layout-png flow sim test pytest signoff crossings budget plots clean
 
 all: rtl
 
@@ -45,6 +45,12 @@ build/layout/%.gds: layout/%.tcl
 layout-png: build/layout/rccr.gds build/layout/leveldet.gds
 	$(PYTHON_EXE) layout/png.py build/layout/rccr.gds doc/rccr_layout.png
 	$(PYTHON_EXE) layout/png.py build/layout/leveldet.gds doc/leveldet_layout.png
+
+# DIGITAL FLOW
+# ctrl through the stock OpenROAD flow into build/flow; the flow bench of signoff runs the same
+# script and reads its reports
+flow:
+	flow/run.sh
 
 # ONE BENCH AT ONE CORNER
 sim: rtl venv layout

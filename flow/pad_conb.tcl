@@ -1,0 +1,3 @@
+# One site of padding each side of every tie cell, from a hook before each stage that legalises
+# the placement
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

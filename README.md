@@ -58,7 +58,10 @@ five corners unless its condition says otherwise.
 | vctrl_monotonic (stretch) | five steps across each range, 50 mV | at least 0 | 17.4 mV | ff_cold, range A | met |
 | detector_slope | leveldet alone, extracted, 1 MHz, 20 to 100 mV | at least 30 mV | 48.1 mV | ff_hot, 20 mV | met |
 | rccr_phase | rccr alone, extracted, small signal at equal amplitude | at most 0.15 degrees | 0.098 degrees | ss_hot, range A | met |
-| model_agreement, logic_bench, logic_reset, flow_route, flow_setup_slack, flow_hold_slack | | | | | not built yet, in signoff/pending |
+| flow_route | ctrl through the OpenROAD flow, after detailed routing | at most 0 | 0 | flow run below | met |
+| flow_setup_slack | the same, slow and fast Liberty, 5% derate | at least 0 ns | 23.37 ns | slow, en to hold; flow run below | met |
+| flow_hold_slack | the same | at least 0 ns | 0.241 ns | fast, count[10]; flow run below | met |
+| model_agreement, logic_bench, logic_reset | | | | | not built yet, in signoff/pending |
 
 Both drawn blocks pass DRC and LVS in their own configurations (signoff/rccr.toml and
 signoff/leveldet.toml, SIGNOFF PASS each), and the planted faults are caught: the error amplifier's
@@ -187,6 +190,34 @@ so the core area of the whole IP is not known yet.
 
 ![Level detector layout](doc/leveldet_layout.png)
 
+### Digital flow
+
+The sequencer goes through the stock OpenROAD flow scripts of the kit ($FLOW_HOME, platform
+sky130hd) with `flow/run.sh`, which runs the flow's `finish` target on flow/config.mk and writes
+everything under build/flow (`make flow` runs it alone). Yosys reads rtl/ctrl.sv through its slang
+frontend. The flow repairs and times two corners, slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V,
+-40 C), with the constraints of flow/ctrl.sdc: the 16 MHz clock, a 5% derate early and late on
+cells and nets, and port delays that count from the registers' mean clock arrival once the tree is
+built. The inputs come from the radio controller's flops and ready goes to one of them, each with
+10% of the period outside ctrl; pd, hold and range go to the analog blocks, which act on them in
+continuous time, and must settle within half a period. After the clock tree the SDC is read again
+and timing is repaired (setup margin 0.2 ns, hold margin 0.2 ns). The flow bench (`python3 -m
+measure.flow`, bench flow of signoff/leiden_iq.toml) runs the script and reads the router's
+violation count and its DRC report, and the final report's worst slacks, which must agree with a
+report of each corner's worst slack written in the same session.
+
+`signoff sim signoff/leiden_iq.toml flow --out build/flowsim`, run on 2026-12-23 on a machine with
+8 cores, the flow on 2 of them, took 1 min 17 s of wall time and printed:
+
+| Figure | Value | Worst path |
+|---|---|---|
+| route_violations | 0 | |
+| setup_slack_ns | 23.369 | slow: en to the hold output, 8.09 ns against 31.45 ns required |
+| hold_slack_ns | 0.241 | fast: into count[10] |
+
+Register to register, setup has 57.3 ns of slack; the setup figure is set by the output budget of
+the analog pins. The routed block is 57.9 by 57.9 um, 112 cells with taps and 15 flip-flops.
+
 ### CI time
 
 `.ci/run` in a clean clone of 8cb7048 with an empty HOME, on the 8-core build machine, timed with
@@ -257,8 +288,9 @@ effective overdrive at a control voltage, for the loop gain table.
 | circuit/ | one SPICE subcircuit a block, and the top level leiden_iq.spice |
 | layout/ | one Magic script a drawn block, and the script that draws the pictures |
 | rtl/ctrl.sv | the sequencer |
+| flow/ | the OpenROAD flow of the sequencer: its script, configuration, constraints and hooks |
 | benches/ | ngspice decks, one a figure group |
-| measure/ | sine fit, IRR, settling, loop step, relock and the mismatch budget, run after or as benches |
+| measure/ | sine fit, IRR, settling, loop step, relock, the mismatch budget and the flow's figures, run after or as benches |
 | tests/ | pytest cases for measure/, their inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations with the project's own rows, and the pending list |
 | crossings/ | the configuration of the runs outside CI |

@@ -88,3 +88,8 @@ The figures of the first two attempts come from a detector pair at equal inputs 
 - **Extraction put 7.0 fF between ac_p and ac_n.** Their free ends sat side by side in the middle of the input array, and so did their m3 stubs over 48 um. Each half of the array now has its ac end at the outer edge and its in end at the centre, which leaves 2.8 fF.
 - **Extraction put 6.8 fF from g1_n on rs against 2.3 fF from g1_p, and 4.0 fF between hb and g1_p.** rs had g1_n beside it on the spine and g1_p nowhere near, and the quiet lines ib and out ended above the gain stages, so hb faced g1_p and g2_p faced g2_n across empty tracks. rs now runs between g1_p and g1_n (8.8 and 8.5 fF), out between g2_p and g2_n, no two gain-stage runs are neighbours under the arrays, and the quiet lines reach the foot of the spine. g1_p and hb are 0.2 fF apart, and g2_p and g2_n 2.2 fF.
 - **The drawn detector with the faster second stage kept 76% of its 1 MHz slope at 2.4 MHz, against 83% on the schematic** (signoff sim leveldet at ff_hot, vin 20 mV: 48.1 and 36.6 mV per neper extracted, 50.3 and 41.5 on the schematic). The wiring on the gain-stage outputs, 44 to 49 fF on g1 and 22 fF on g2, lowers both stages' poles. With those capacitors taken out of the extracted netlist the 2.4 MHz figure is 39.9 mV, and those of g2 alone account for 1.1 mV of it. A spine pitch of 1.2 um in place of 0.8 um took only 3 fF off g1, so the pitch stays. The detector_slope row, taken at 1 MHz, holds with 48.1 mV at its worst, and the loss at 2.4 MHz is open.
+
+## Digital flow
+
+- **The flow stopped in detailed placement with DPL-0039 ('did not match any masters').** The padding hook for the tie cell named the master as a Liberty cell object, `[get_lib_cells */sky130_fd_sc_hd__conb_1]`, while `set_placement_padding -masters` matches master names. The hook names `sky130_fd_sc_hd__conb_1` itself.
+- **The first routed flow left 0.089 ns of hold slack under a hold margin of 0.1 ns** (the removal check of rst_n into count[9] at the slow corner). The worst hold slack after global routing read 0.19 ns, on estimated parasitics; the final report, on extracted ones, read 0.10 ns less. The margin is 0.2 ns, and the worst hold slack is now 0.241 ns, into count[10] at the fast corner.
