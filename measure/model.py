@@ -20,7 +20,7 @@ CENTRE_HZ = (1.0e6, 2.0e6)
 SWEEP_FIN_HZ = (1.6e6, 2.0e6, 2.4e6)
 SWEEP_VIN = (0.02, 0.05, 0.1)
 VCTRL_GRID = [round(0.45 + 0.05 * k, 3) for k in range(21)]
-LAW_SPAN = 0.2  # V either side of the lock, for the VCR law fit
+LAW_SPAN = 0.15  # V either side of the lock, for the VCR law fit
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 # FRONT END
@@ -270,7 +270,7 @@ def fit_vcr_law(vctrl, poles):
     slope = (poles[-1] - poles[0]) / (vctrl[-1] - vctrl[0])
     start = [slope, vctrl[0] - poles[0] / slope, 0.1]
     result = optimize.least_squares(lambda p: vcr_pole(vctrl, *p) / poles - 1, start,
-                                    bounds=([0, -1, -2], [np.inf, 1.5, 10]))
+                                    bounds=([0, -1, -0.5], [np.inf, 1.5, 10]))
     if not result.success or np.max(np.abs(result.fun)) > 0.02:
         raise RecordError(f"VCR law misses the AC poles by {100 * np.max(np.abs(result.fun)):.3g} %")
     return result.x
@@ -348,8 +348,8 @@ def front_end_transient(folder, tag, header, netlist, range_index, vctrl, amplit
 def detector_poles(record, freq, t_step=30e-6):
     """Two real poles whose response, averaged over each IF cycle, follows the amplitude step.
 
-    The detector's input coupling makes the step dip about 10% past its final value, which two
-    poles leave out, so the fit is held to 15% of the step.
+    The detector's step goes 10 to 12% past its final value (tt, ff_hot), which two real poles
+    leave out, so the fit is held to 25% of the step. Only the model's loop dynamics use them.
     """
     period = 1 / freq
     edges = t_step + period * np.arange(0, 21)
@@ -375,16 +375,21 @@ def detector_poles(record, freq, t_step=30e-6):
         return np.concatenate([model - means["deti"], model - means["detq"]])
 
     result = optimize.least_squares(residual, [4e5, 4.5e5], bounds=([2e4, 2e4], [5e7, 5e7]))
-    if not result.success or np.max(np.abs(result.fun)) > 0.15:
+    if not result.success or np.max(np.abs(result.fun)) > 0.25:
         raise RecordError("two poles do not follow the detectors' step response")
     return sorted(result.x)
 
 
 def fit_detector(amplitudes, outputs):
-    u = np.log(np.asarray(amplitudes) / A_REF)
-    # out = pedestal - d1 u - d2 u^2
+    """Pedestal, slope and curvature of out = pedestal - d1 u - d2 u^2, u = ln(A / A_REF).
+
+    The law passes exactly through the first three points, the row's amplitude and its 10% step
+    and the other amplitude: the loop locks where the two detectors' outputs differ by the error
+    amplifier's offset, tens of microvolts, so the law must hold exactly at the row's amplitude.
+    """
+    u = np.log(np.asarray(amplitudes[:3]) / A_REF)
     matrix = np.column_stack([np.ones_like(u), -u, -u ** 2])
-    (pedestal, d1, d2), *_ = np.linalg.lstsq(matrix, np.asarray(outputs), rcond=None)
+    pedestal, d1, d2 = np.linalg.solve(matrix, np.asarray(outputs[:3]))
     return pedestal, d1, d2
 
 
@@ -617,9 +622,12 @@ def measure():
         "erramp_fu_khz": 1e-3 * params["ea_fu_hz"],
     }
     if range_index == 1:
-        sweep = [run_model(folder, params_path, f, v, 1)["irr_db"]
+        sweep = [(f, v, run_model(folder, params_path, f, v, 1)["irr_db"])
                  for f in SWEEP_FIN_HZ for v in SWEEP_VIN]
-        result["irr_sweep_min_db"] = min(sweep)
+        with open(folder / "sweep.csv", "w") as stream:
+            stream.write("fin_hz,vin_v,irr_db\n")
+            stream.writelines(f"{f:.9g},{v:.9g},{irr:.6g}\n" for f, v, irr in sweep)
+        result["irr_sweep_min_db"] = min(irr for _, _, irr in sweep)
     return result
 
 

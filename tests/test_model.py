@@ -66,6 +66,15 @@ def test_detector_fit_returns_a_known_slope():
     assert model.fit_detector(amplitudes, outputs) == pytest.approx((0.76, 0.105, 0.012), rel=1e-9)
 
 
+def test_detector_law_is_exact_at_the_row_amplitude():
+    # a law that is not quadratic in u over the span still passes through the row's points
+    amplitudes = np.array([0.009, 0.0099, 0.045, 0.0495])
+    outputs = 0.76 - 0.044 * np.log(amplitudes / 0.009) - 0.02 * np.log(amplitudes / 0.009) ** 3
+    pedestal, d1, d2 = model.fit_detector(amplitudes, outputs)
+    u = np.log(amplitudes[:2] / model.A_REF)
+    assert pedestal - d1 * u - d2 * u ** 2 == pytest.approx(outputs[:2], abs=1e-12)
+
+
 def test_erramp_fit_returns_known_gain_and_zero():
     f = np.logspace(-3, 7, 201)
     h = model.erramp_response(f, 23000, 68e3, -480e3, 1.6e6)

@@ -89,6 +89,14 @@ The figures of the first two attempts come from a detector pair at equal inputs 
 - **Extraction put 6.8 fF from g1_n on rs against 2.3 fF from g1_p, and 4.0 fF between hb and g1_p.** rs had g1_n beside it on the spine and g1_p nowhere near, and the quiet lines ib and out ended above the gain stages, so hb faced g1_p and g2_p faced g2_n across empty tracks. rs now runs between g1_p and g1_n (8.8 and 8.5 fF), out between g2_p and g2_n, no two gain-stage runs are neighbours under the arrays, and the quiet lines reach the foot of the spine. g1_p and hb are 0.2 fF apart, and g2_p and g2_n 2.2 fF.
 - **The drawn detector with the faster second stage kept 76% of its 1 MHz slope at 2.4 MHz, against 83% on the schematic** (signoff sim leveldet at ff_hot, vin 20 mV: 48.1 and 36.6 mV per neper extracted, 50.3 and 41.5 on the schematic). The wiring on the gain-stage outputs, 44 to 49 fF on g1 and 22 fF on g2, lowers both stages' poles. With those capacitors taken out of the extracted netlist the 2.4 MHz figure is 39.9 mV, and those of g2 alone account for 1.1 mV of it. A spine pitch of 1.2 um in place of 0.8 um took only 3 fF off g1, so the pitch stays. The detector_slope row, taken at 1 MHz, holds with 48.1 mV at its worst, and the loss at 2.4 MHz is open.
 
+## Model
+
+- **The network's AC response could not stand for the transient one.** At tt, range B, with vctrl held at the transistor loop's lock (0.788 V), the AC response read -0.113% of gain error and -0.049 degrees, a 2 mV transient +0.020% and -0.053 degrees, and a 20 mV transient -0.009% and -0.060 degrees, against -0.009% and -0.061 degrees in the irr bench. At ff_cold, range B, the AC phase error at equal amplitude is 0.006 degrees where irr reads 0.036. A model on the AC law alone would read about 86 dB there against 69.9. The kit's charge model at Vds = 0 and the VCRs' large-signal behaviour both enter. The sections now take the AC law for their shape against vctrl and are scaled to the transient of the front end at the lock, at the row's amplitude and at the other end of the amplitude range (model bench, tt and ff_hot: within 0.1 mV of the transistors' lock).
+- **The detector law, fitted by least squares over 20 and 100 mV, put the model 9.6 dB under the transistors at ff_hot** (model bench, range B, 20 mV: 61.0 against 70.6 dB, gain error -0.174% against -0.045%). The loop locks where the two detector outputs differ by the error amplifier's offset, tens of microvolts, and a quadratic law in log amplitude misses each detector by more than that at 20 mV, where the slope is 44 mV per neper against 94 at 100 mV. The law now passes exactly through the row's amplitude and its 10% step. Refitted from the same simulations, ff_hot reads 69.5 against 70.6 dB and tt 65.0 against 65.5 dB.
+- **Two real poles did not follow the detectors' amplitude step** (ff_hot: 12% past the final value 2.5 us after the step). The fit is held to 25% of the step, and only the model's loop dynamics use these poles.
+- **The VCR law missed the AC poles by 5% at ff_cold, range A**, where 0.2 V under the lock (0.667 V) reaches the VCRs' threshold. The law is fitted within 0.15 V of the lock.
+- **The error amplifier's AC response is no integrator with a left-half-plane zero** (model bench, tt): above 60 kHz its phase falls to -128 degrees at 316 kHz while its gain levels off, so the fit reads a right-half-plane zero near 480 kHz and a second pole near 1.6 MHz. This is the behaviour of case 15 of the design review, which the loop step figures already carry.
+
 ## Digital flow
 
 - **The flow stopped in detailed placement with DPL-0039 ('did not match any masters').** The padding hook for the tie cell named the master as a Liberty cell object, `[get_lib_cells */sky130_fd_sc_hd__conb_1]`, while `set_placement_padding -masters` matches master names. The hook names `sky130_fd_sc_hd__conb_1` itself.
