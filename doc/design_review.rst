@@ -52,8 +52,9 @@ that coverage runs today.
      - serious
      - The loop settles within 85 us. The settle bench runs ctrl in d_cosim and prints the error at
        each ready edge. The radio changes range_sel and the IF in the same cycle.
-     - settle bench, row ready_error; the logic bench cases are not built yet (listed as pending)
-     - partly
+     - settle bench, row ready_error; logic bench with a range change in the hold and the ready
+       count and enables shorter than each, rows logic_bench and logic_reset
+     - runs, logic_bench missed
    * - 5
      - An nMOS-input error amplifier loses its first-stage gain at ss_cold, 1.62 V, with detector
        outputs near vdd.

@@ -58,7 +58,9 @@ five corners unless its condition says otherwise.
 | vctrl_monotonic (stretch) | five steps across each range, 50 mV | at least 0 | 17.4 mV | ff_cold, range A | met |
 | detector_slope | leveldet alone, extracted, 1 MHz, 20 to 100 mV | at least 30 mV | 48.1 mV | ff_hot, 20 mV | met |
 | rccr_phase | rccr alone, extracted, small signal at equal amplitude | at most 0.15 degrees | 0.098 degrees | ss_hot, range A | met |
-| model_agreement, logic_bench, logic_reset, flow_route, flow_setup_slack, flow_hold_slack | | | | | not built yet, in signoff/pending |
+| logic_bench | ctrl around the model at tt in Icarus (signoff sim, not the CI run) | at most 0 failures | 81 | hold after a range change in the hold count | **missed**, in signoff/pending |
+| logic_reset | the same, outputs X or Z at a clock edge | at most 0 | 0 | | met |
+| model_agreement, flow_route, flow_setup_slack, flow_hold_slack | | | | | not built yet, in signoff/pending |
 
 Both drawn blocks pass DRC and LVS in their own configurations (signoff/rccr.toml and
 signoff/leveldet.toml, SIGNOFF PASS each), and the planted faults are caught: the error amplifier's
@@ -200,6 +202,57 @@ parasitics. The record had to grow for the weakest loop, and relock, loopstep an
 are new. The CPU time is more than twice that of 4d05a88 and the wall time is over the 30 minutes
 that CI aims at: both stand in signoff/pending as ci_time.
 
+### Logic bench
+
+The logic bench runs ctrl around the real-number model in Icarus (tests/logic/ctrl_tb.sv), with
+the model's parameters fitted at tt (tests/cases/model_tt.params). The IF is a phase-continuous
+20 mV sine that moves with range_sel in the same cycle. It starts at the top edge of a range on
+enable, where the loop is weakest, and goes to the bottom edge of the other range on a change. A
+reference written from the Sequencing section of the architecture predicts pd, hold, range and
+ready, and the bench compares them with ctrl at every rising clock edge, before ctrl's flops
+update. Enable is the first edge that samples en high, so pd falls there, hold 160 edges later and
+ready 1600 edges after enable or the last range change. At every rising edge of ready the bench
+fits I and Q over the last two IF cycles and holds their amplitude error to 0.2 dB. Any output that
+is X or Z at an edge, during reset or after it, counts as unknown.
+
+| Case | IF |
+|---|---|
+| reset, with en and range_sel raised before rst_n rises, then enable in range B | 2.4 MHz |
+| disable while locked, range change while disabled, enable in range A | 1.2 MHz |
+| range change while locked, and another 800 cycles into the ready count | 1.6, then 0.8 MHz |
+| enable in range B, range change 81 cycles into the hold count | 2.4, then 0.8 MHz |
+| enables of 100 and 1000 cycles, shorter than the hold and the ready count | 1.2 MHz |
+| enable and range change in the same cycle | 2.4 MHz |
+| reset while locked, released after en has fallen | 2.4 MHz |
+
+The command bench (`python3 -m measure.logic`) compiles ctrl, the model and the testbench into the
+run's folder and prints `failures` (row logic_bench) and `unknown_outputs` (row logic_reset). The
+testbench's line for each failure goes to the run's log. The bench exits with no figure when
+iverilog or vvp fails, the model stops on $fatal, or a count is missing or garbled.
+
+We ran it as `signoff sim signoff/leiden_iq.toml logic --out build/logicsim` on an 8-core
+machine, in 7 to 10 s of wall time:
+
+| Figure | Value | Limit |
+|---|---|---|
+| failures | 81 | at most 0 |
+| unknown_outputs | 0 | at most 0 |
+| I/Q amplitude error at the five ready edges | 0.0016 to 0.0021 dB | at most 0.2 dB |
+
+All 81 failures are hold, in the case that changes range 81 cycles into the hold count. ctrl keeps
+hold high until 160 cycles after that range change (241 cycles after enable), where the Sequencing
+section releases it 160 cycles after enable. ctrl restarts one count on enable and on each range
+change and drops hold when that count reaches 160, so a change inside the hold count starts the
+hold over. Ready, pd and range agree with the reference in every case. ctrl is unchanged, the case
+stays in the bench, and logic_bench stays in signoff/pending until ctrl and the architecture agree.
+For the same reason the pytest case that the clean bench passes is marked as an expected failure.
+
+The planted fault tests/faults/ctrl_ready_count_late.patch sets ready_q from the registered count
+instead of its next value. On a patched copy (signoff sim of the logic bench) the bench reads 87
+failures: ready one cycle late at each of the five ready edges, and ready high again for one cycle
+after the range change made while locked. Because logic_bench misses without the fault too, the
+sign-off tool cannot count that catch, and the fault's item is listed in signoff/pending.
+
 ## Signal interface
 
 | Pin | Direction | Function |
@@ -258,8 +311,8 @@ effective overdrive at a control voltage, for the loop gain table.
 | layout/ | one Magic script a drawn block, and the script that draws the pictures |
 | rtl/ctrl.sv | the sequencer |
 | benches/ | ngspice decks, one a figure group |
-| measure/ | sine fit, IRR, settling, loop step, relock and the mismatch budget, run after or as benches |
-| tests/ | pytest cases for measure/, their inputs in tests/cases/, planted faults in tests/faults/ |
+| measure/ | sine fit, IRR, settling, loop step, relock, the mismatch budget and the logic bench, run after or as benches |
+| tests/ | pytest cases for measure/, their inputs in tests/cases/, the logic testbench in tests/logic/, planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations with the project's own rows, and the pending list |
 | crossings/ | the configuration of the runs outside CI |
 | doc/ | datasheet plots, layout pictures, the design review, the failures log and the crossings |

@@ -15,6 +15,10 @@ Each entry is a failure met while building leiden-iq, with its cause and the fix
 - **The planted error amplifier fault stopped applying when Cc went from 80 to 76 um a side.** Its patch named the old size in its context. It was written again against the circuit; with it applied, erramp_ac reads 13.7 to 25.8 degrees of phase margin over the five corners.
 - **A time step scaled to 83 points a cycle at every IF moved the ideal network's IRR by 0.4 dB** (tests/cases/ideal_rccr.sp at 0.8 MHz with a 1% gain error and 15 ns steps: 45.6 dB against 46.0 by the formula). It would have cut range A's irr runs to a third of their steps. The irr bench keeps 5 ns at every IF.
 
+## Sequencer
+
+- **The logic bench reads 81 failures on ctrl as it stands** (signoff sim of the logic bench). All are hold, in the case that changes range 81 cycles after enable. ctrl keeps hold high until 160 cycles after the range change, where the Sequencing section of the architecture releases it 160 cycles after enable. ctrl restarts one count on enable and on each range change, and drops hold when that count reaches 160, so a range change inside the hold count starts the hold over. No fix has gone in: ctrl is unchanged, the case stays in the bench, and logic_bench is listed as pending.
+
 ## Error amplifier and bias
 
 - **The first error amplifier sat at a rail.** The input pair's gates were swapped, so the loop was positive. The gates were swapped back.
