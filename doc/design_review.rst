@@ -4,7 +4,7 @@ Design review
 The plan was read by reviewers who had no part in it. They worked concrete cases through it by hand
 from the kit's model parameters, without simulation, and reported only faults that they could show.
 The plan was then fixed. A second reading of the plan and the specification added cases 11 to 13,
-and a review of the whole first landing added cases 14 to 20. The fifth column names the bench or
+and a review of the whole first landing added cases 14 to 21. The fifth column names the bench or
 row of the configurations in signoff/ that covers each finding, and the state column says whether
 that coverage runs today.
 
@@ -54,7 +54,7 @@ that coverage runs today.
        each ready edge. The radio changes range_sel and the IF in the same cycle.
      - settle bench, row ready_error; logic bench with a range change in the hold and the ready
        count and enables shorter than each, rows logic_bench and logic_reset
-     - runs, logic_bench missed
+     - runs, met
    * - 5
      - An nMOS-input error amplifier loses its first-stage gain at ss_cold, 1.62 V, with detector
        outputs near vdd.
@@ -183,3 +183,12 @@ that coverage runs today.
        reads 26.6 dB.
      - irr_mismatch_low (24 samples, 20 mV) and relock (IF off for 100 us, 8 samples)
      - runs; relock met, irr_mismatch_low open
+   * - 21
+     - A real-number model stepping LP and HP forward-Euler at 2 ns adds about 0.7 degrees of its
+       own at 2 MHz, about 41 dB against the transistors' 52.
+     - serious
+     - Bilinear LP and HP sections, whose ratio stays purely imaginary at any step. Each branch is
+       fitted on its own, so the model carries the network's own phase error.
+     - model_agreement at every corner; tests/test_model.py, equal poles at 2 MHz and a 5 ns step
+       under 0.005 degrees
+     - runs

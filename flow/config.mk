@@ -1,5 +1,3 @@
-# ctrl through the stock OpenROAD flow on sky130hd. flow/run.sh passes this file as DESIGN_CONFIG;
-# every result, log and report goes under build/flow of the project.
 export CTRL_FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 PROJECT_DIR := $(patsubst %/,%,$(dir $(CTRL_FLOW_DIR)))
 

@@ -1,7 +1,5 @@
-# Constraints of ctrl, the sequencer of leiden-iq, for the OpenROAD flow of flow/config.mk.
-# Times in ns, capacitances in pF, as in the sky130_fd_sc_hd Liberty.
-# The port delays count from the registers' mean clock arrival once the clock tree is built
-# (at_mean_arrival of the sign-off tool's sdc.tcl), and from the clock port before it.
+# The port delays count from the registers' mean clock arrival once the clock tree is built, with
+# at_mean_arrival of the sign-off tool, and from the clock port before it.
 source /opt/signoff/sdc.tcl
 
 # CLOCK

@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# ctrl through the stock OpenROAD flow (FLOW_HOME, platform sky130hd) with flow/config.mk.
-# Everything it writes lies under build/flow; the flow's own log is build/flow/flow.log.
 set -euo pipefail
 root="$(cd "$(dirname "$0")/.." && pwd)"
 : "${FLOW_HOME:?FLOW_HOME is not set}"

@@ -1,10 +1,3 @@
-"""The flow bench: ctrl through the stock OpenROAD flow, and its figures from the flow's reports.
-
-Runs flow/run.sh, which writes everything under build/flow, then prints route_violations (after
-detailed routing), setup_slack_ns and hold_slack_ns (worst over the slow and fast corners, with
-the SDC's derates, on the extracted layout of the final report).
-"""
-
 import json
 import math
 import os

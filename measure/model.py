@@ -621,13 +621,13 @@ def measure():
         "detector_offset_uv": 1e6 * params[f"det_offset_{'ab'[range_index]}"],
         "erramp_fu_khz": 1e-3 * params["ea_fu_hz"],
     }
-    if range_index == 1:
-        sweep = [(f, v, run_model(folder, params_path, f, v, 1)["irr_db"])
-                 for f in SWEEP_FIN_HZ for v in SWEEP_VIN]
-        with open(folder / "sweep.csv", "w") as stream:
-            stream.write("fin_hz,vin_v,irr_db\n")
-            stream.writelines(f"{f:.9g},{v:.9g},{irr:.6g}\n" for f, v, irr in sweep)
-        result["irr_sweep_min_db"] = min(irr for _, _, irr in sweep)
+    # range B over frequency and amplitude, from either range's fit
+    sweep = [(f, v, run_model(folder, params_path, f, v, 1)["irr_db"])
+             for f in SWEEP_FIN_HZ for v in SWEEP_VIN]
+    with open(folder / "sweep.csv", "w") as stream:
+        stream.write("fin_hz,vin_v,irr_db\n")
+        stream.writelines(f"{f:.9g},{v:.9g},{irr:.6g}\n" for f, v, irr in sweep)
+    result["irr_sweep_min_db"] = min(irr for _, _, irr in sweep)
     return result
 
 

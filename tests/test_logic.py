@@ -81,8 +81,6 @@ def test_clean_bench_runs_and_prints_both_counts(clean_run):
     assert logic.summary(clean_run.stdout)["unknown_outputs"] == 0
 
 
-@pytest.mark.xfail(strict=True, reason="ctrl keeps hold high until 160 cycles after a range change "
-                   "made in the hold count, where the sequence releases it 160 cycles after enable")
 def test_clean_bench_passes(clean_run):
     assert clean_run.returncode == 0, clean_run.stderr[-2000:]
     assert logic.summary(clean_run.stdout)["failures"] == 0

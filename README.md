@@ -59,9 +59,9 @@ five corners unless its condition says otherwise.
 | detector_slope | leveldet alone, extracted, 1 MHz, 20 to 100 mV | at least 30 mV | 48.1 mV | ff_hot, 20 mV | met |
 | rccr_phase | rccr alone, extracted, small signal at equal amplitude | at most 0.15 degrees | 0.098 degrees | ss_hot, range A | met |
 | flow_route | ctrl through the OpenROAD flow, after detailed routing | at most 0 | 0 | flow run below | met |
-| flow_setup_slack | the same, slow and fast Liberty, 5% derate | at least 0 ns | 23.37 ns | slow, en to hold; flow run below | met |
-| flow_hold_slack | the same | at least 0 ns | 0.241 ns | fast, count[10]; flow run below | met |
-| logic_bench | ctrl around the model at tt in Icarus (signoff sim, not the CI run) | at most 0 failures | 81 | hold after a range change in the hold count | **missed**, in signoff/pending |
+| flow_setup_slack | the same, slow and fast Liberty, 5% derate | at least 0 ns | 22.93 ns | slow; flow run below | met |
+| flow_hold_slack | the same | at least 0 ns | 0.231 ns | fast; flow run below | met |
+| logic_bench | ctrl around the model at tt in Icarus | at most 0 failures | 0 | | met |
 | logic_reset | the same, outputs X or Z at a clock edge | at most 0 | 0 | | met |
 
 Both drawn blocks pass DRC and LVS in their own configurations (signoff/rccr.toml and
@@ -208,16 +208,17 @@ violation count and its DRC report, and the final report's worst slacks, which m
 report of each corner's worst slack written in the same session.
 
 `signoff sim signoff/leiden_iq.toml flow --out build/flowsim`, run on 2026-12-23 on a machine with
-8 cores, the flow on 2 of them, took 1 min 17 s of wall time and printed:
+8 cores, the flow on 2 of them, printed the figures below for ctrl with its own hold count (the
+flow's corner report, build/flow/reports, gives the slack of each corner):
 
-| Figure | Value | Worst path |
+| Figure | Value | Corner |
 |---|---|---|
 | route_violations | 0 | |
-| setup_slack_ns | 23.369 | slow: en to the hold output, 8.09 ns against 31.45 ns required |
-| hold_slack_ns | 0.241 | fast: into count[10] |
+| setup_slack_ns | 22.927 | slow (fast: 24.098) |
+| hold_slack_ns | 0.231 | fast (slow: 0.559) |
 
-Register to register, setup has 57.3 ns of slack; the setup figure is set by the output budget of
-the analog pins. The routed block is 57.9 by 57.9 um, 112 cells with taps and 15 flip-flops.
+The setup figure is set by the half-period budget of the analog outputs, not by a path between
+registers.
 
 ### CI time
 
@@ -231,6 +232,28 @@ end times summed): 108 runs of 180 us, against 84 of 150 us then, on netlists wi
 parasitics. The record had to grow for the weakest loop, and relock, loopstep and irr_mismatch_low
 are new. The CPU time is more than twice that of 4d05a88 and the wall time is over the 30 minutes
 that CI aims at: both stand in signoff/pending as ci_time.
+
+### Model
+
+model/leiden_iq.sv is a real-number model of the whole loop, stepped every 5 ns in Icarus: the
+input coupling factor, the LP and HP sections (bilinear, so that equal poles give exactly 90
+degrees at any step), each with its own VCR law against vctrl, the followers' gains, the two
+detectors (mean square through their first pole, a log law with slope, pedestal and offset, and
+their second pole), the error amplifier (DC gain, unity-gain frequency, a zero and a second pole,
+output rails, hold preset and power-down) and the gate filter. It fits sines at the IF to its own
+settled outputs as measure/ does for the transistors.
+
+The model bench (`python3 -m measure.model`, bench model) takes every parameter from block
+simulations at the corner that signoff sets: an AC sweep of the network with its real followers
+and detectors at 21 control voltages in each range gives each branch's VCR law, transients of the
+same front end at the lock, at the row's amplitude and at the other end of the amplitude range,
+scale the sections to the network's large-signal response and give each detector's law, and the
+error amplifier's loop gain and operating points give the rest. The bench then runs the model at
+the range centre and the row's amplitude, simulates the transistor irr bench at the same point,
+and prints both IRRs and their difference (model_agreement), and the model's lowest IRR over range
+B at 1.6, 2.0 and 2.4 MHz and 20, 50 and 100 mV (model_irr_range_b, stretch). The parameters of
+one run are in model.params of its folder; `make model-params` copies the typical fit into
+tests/cases/model_tt.params for the logic bench.
 
 ### Logic bench
 
@@ -261,27 +284,23 @@ testbench's line for each failure goes to the run's log. The bench exits with no
 iverilog or vvp fails, the model stops on $fatal, or a count is missing or garbled.
 
 We ran it as `signoff sim signoff/leiden_iq.toml logic --out build/logicsim` on an 8-core
-machine, in 7 to 10 s of wall time:
+machine, in under 10 s of wall time:
 
 | Figure | Value | Limit |
 |---|---|---|
-| failures | 81 | at most 0 |
+| failures | 0 | at most 0 |
 | unknown_outputs | 0 | at most 0 |
-| I/Q amplitude error at the five ready edges | 0.0016 to 0.0021 dB | at most 0.2 dB |
+| I/Q amplitude error at the five ready edges | 0.0024 to 0.0034 dB | at most 0.2 dB |
 
-All 81 failures are hold, in the case that changes range 81 cycles into the hold count. ctrl keeps
-hold high until 160 cycles after that range change (241 cycles after enable), where the Sequencing
-section releases it 160 cycles after enable. ctrl restarts one count on enable and on each range
-change and drops hold when that count reaches 160, so a change inside the hold count starts the
-hold over. Ready, pd and range agree with the reference in every case. ctrl is unchanged, the case
-stays in the bench, and logic_bench stays in signoff/pending until ctrl and the architecture agree.
-For the same reason the pytest case that the clean bench passes is marked as an expected failure.
+Its first run found a fault in ctrl: one count, restarted on enable and on each range change,
+timed both hold and ready, so a range change 81 cycles into the hold count kept hold high until
+241 cycles after enable (81 failures, all of hold). Hold now has its own count from enable, and the
+ready count still restarts on every range change.
 
 The planted fault tests/faults/ctrl_ready_count_late.patch sets ready_q from the registered count
-instead of its next value. On a patched copy (signoff sim of the logic bench) the bench reads 87
+instead of its next value. On a patched copy (signoff sim of the logic bench) the bench reads 6
 failures: ready one cycle late at each of the five ready edges, and ready high again for one cycle
-after the range change made while locked. Because logic_bench misses without the fault too, the
-sign-off tool cannot count that catch, and the fault's item is listed in signoff/pending.
+after the range change made while locked.
 
 ## Signal interface
 

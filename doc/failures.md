@@ -17,7 +17,7 @@ Each entry is a failure met while building leiden-iq, with its cause and the fix
 
 ## Sequencer
 
-- **The logic bench reads 81 failures on ctrl as it stands** (signoff sim of the logic bench). All are hold, in the case that changes range 81 cycles after enable. ctrl keeps hold high until 160 cycles after the range change, where the Sequencing section of the architecture releases it 160 cycles after enable. ctrl restarts one count on enable and on each range change, and drops hold when that count reaches 160, so a range change inside the hold count starts the hold over. No fix has gone in: ctrl is unchanged, the case stays in the bench, and logic_bench is listed as pending.
+- **The logic bench reads 81 failures on ctrl as it stands** (signoff sim of the logic bench). All are hold, in the case that changes range 81 cycles after enable. ctrl keeps hold high until 160 cycles after the range change, where the Sequencing section of the architecture releases it 160 cycles after enable. ctrl restarts one count on enable and on each range change, and drops hold when that count reaches 160, so a range change inside the hold count starts the hold over. Hold now has a count of its own that starts on enable only, and the ready count still restarts on each range change. The bench then reads no failure, and 6 with the planted late ready count.
 
 ## Error amplifier and bias
 
@@ -104,4 +104,4 @@ The figures of the first two attempts come from a detector pair at equal inputs 
 ## Digital flow
 
 - **The flow stopped in detailed placement with DPL-0039 ('did not match any masters').** The padding hook for the tie cell named the master as a Liberty cell object, `[get_lib_cells */sky130_fd_sc_hd__conb_1]`, while `set_placement_padding -masters` matches master names. The hook names `sky130_fd_sc_hd__conb_1` itself.
-- **The first routed flow left 0.089 ns of hold slack under a hold margin of 0.1 ns** (the removal check of rst_n into count[9] at the slow corner). The worst hold slack after global routing read 0.19 ns, on estimated parasitics; the final report, on extracted ones, read 0.10 ns less. The margin is 0.2 ns, and the worst hold slack is now 0.241 ns, into count[10] at the fast corner.
+- **The first routed flow left 0.089 ns of hold slack under a hold margin of 0.1 ns** (the removal check of rst_n into count[9] at the slow corner). The worst hold slack after global routing read 0.19 ns, on estimated parasitics; the final report, on extracted ones, read 0.10 ns less. The margin is 0.2 ns, and the worst hold slack was then 0.241 ns, into count[10] at the fast corner (0.231 ns once hold had its own count).
