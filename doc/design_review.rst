@@ -191,4 +191,4 @@ that coverage runs today.
        fitted on its own, so the model carries the network's own phase error.
      - model_agreement at every corner; tests/test_model.py, equal poles at 2 MHz and a 5 ns step
        under 0.005 degrees
-     - runs
+     - runs, met (1.49 dB at worst)

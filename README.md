@@ -29,8 +29,10 @@ error amplifier and the VCR gates holds the detectors' 2f ripple off vctrl.
 
 ## Results
 
-The figures below come from one `.ci/run` in a clean clone of 8cb7048, with an empty HOME, on the
-8-core build machine (the CI run), unless a line names another run. Every bench of
+The figures below come from one `.ci/run` in a clean clone of 818edc8, with an empty HOME, on the
+8-core build machine (the CI run), unless a line names another run. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), gives the same run's figures as min, typical and max over the
+corners, with the pins, conditions and curves. Every bench of
 signoff/leiden_iq.toml simulates the extracted layouts of the RC-CR network and both detectors
 (parasitic capacitance); the followers, the error amplifier and the bias are schematics, which is
 why the sign-off tool calls the rows "met on the schematic". Each row is taken at every one of the
@@ -58,25 +60,34 @@ five corners unless its condition says otherwise.
 | vctrl_monotonic (stretch) | five steps across each range, 50 mV | at least 0 | 17.4 mV | ff_cold, range A | met |
 | detector_slope | leveldet alone, extracted, 1 MHz, 20 to 100 mV | at least 30 mV | 48.1 mV | ff_hot, 20 mV | met |
 | rccr_phase | rccr alone, extracted, small signal at equal amplitude | at most 0.15 degrees | 0.098 degrees | ss_hot, range A | met |
-| flow_route | ctrl through the OpenROAD flow, after detailed routing | at most 0 | 0 | flow run below | met |
-| flow_setup_slack | the same, slow and fast Liberty, 5% derate | at least 0 ns | 22.93 ns | slow; flow run below | met |
-| flow_hold_slack | the same | at least 0 ns | 0.231 ns | fast; flow run below | met |
+| model_agreement | model against the transistor irr bench, range centre, 20 mV | at most 3 dB | 1.49 dB | ff_cold, range B | met |
+| model_irr_centre | model, tt, range centre, 20 mV | at least 40 dB | 65.0 dB | range B | met |
+| model_irr_range_b (stretch) | model, tt, 1.6 to 2.4 MHz, 20 to 100 mV | at least 45 dB | 51.4 dB | | met |
+| flow_route | ctrl through the OpenROAD flow, after detailed routing | at most 0 | 0 | | met |
+| flow_setup_slack | the same, slow and fast Liberty, 5% derate | at least 0 ns | 22.93 ns | slow corner | met |
+| flow_hold_slack | the same | at least 0 ns | 0.231 ns | fast corner | met |
 | logic_bench | ctrl around the model at tt in Icarus | at most 0 failures | 0 | | met |
 | logic_reset | the same, outputs X or Z at a clock edge | at most 0 | 0 | | met |
 
 Both drawn blocks pass DRC and LVS in their own configurations (signoff/rccr.toml and
-signoff/leveldet.toml, SIGNOFF PASS each), and the planted faults are caught: the error amplifier's
-Cc returned to n1 fails erramp_phase_margin (13.7 to 25.8 degrees over the five corners, erramp_ac
-run by signoff sim on a patched copy), and a long LP strap in the network's layout fails rccr_phase.
+signoff/leveldet.toml, SIGNOFF PASS each). The leiden_iq configuration ends SIGNOFF OPEN with 24 of
+25 spec items met; irr_mismatch_low is the one on the pending list. The five planted faults are
+caught in the same run:
+
+| Fault | Caught by | Figure under the fault |
+|---|---|---|
+| error amplifier's Cc returned to n1 | erramp_phase_margin | 13.7 to 25.8 degrees |
+| one finger of the error amplifier's input pair left out | irr_centre_b_typical (transistors) | 23.3 to 24.0 dB |
+| the same | model_irr_centre (model) | 23.6 to 24.2 dB |
+| ctrl's ready set from the registered count | logic_bench | 6 failures |
+| LP straps of the network's layout run 60 um long | rccr_phase, in signoff/rccr.toml | 0.31 to 0.93 degrees |
 
 ![IRR over frequency](doc/irr.png)
 
-![Lock from power-down](doc/lock.png)
+![Model against the transistors](doc/model.png)
 
-![Settling across range changes](doc/settle.png)
-
-The plots are drawn by `doc/plots.py` from the CI run (`make plots` draws them from the last
-`make test`).
+The plots here and in the datasheet are drawn by `doc/plots.py` from the CI run (`make plots` draws
+them from the last `make test`).
 
 ### Mismatch budget
 
@@ -222,16 +233,12 @@ registers.
 
 ### CI time
 
-`.ci/run` in a clean clone of 8cb7048 with an empty HOME, on the 8-core build machine, timed with
-/usr/bin/time: 36.6 min of wall time and 279 min of CPU time (user), SIGNOFF OPEN for leiden_iq (17
-of 24 spec items, every failure on the pending list) and SIGNOFF PASS for rccr and leveldet. Only
-this README and the ci_time row of the pending list changed after that commit. A clean clone of
-4d05a88 measured the same way on the same machine took 23.5 min and 130 min, with other work beside
-it; this run had none. The irr runs take about two thirds of the time (their run folders' start and
-end times summed): 108 runs of 180 us, against 84 of 150 us then, on netlists with the extracted
-parasitics. The record had to grow for the weakest loop, and relock, loopstep and irr_mismatch_low
-are new. The CPU time is more than twice that of 4d05a88 and the wall time is over the 30 minutes
-that CI aims at: both stand in signoff/pending as ci_time.
+`.ci/run` in a clean clone of 818edc8 with an empty HOME, on the 8-core build machine, timed with
+/usr/bin/time: 43.4 min of wall time and 316 min of CPU time (user). The irr runs take 187 min of
+it (their run folders' first and last file times summed), 108 runs of 180 us on netlists with the
+extracted parasitics, and the model bench 34 min in 10 runs, each with its own irr run. The same
+measure for 8cb7048 read 36.6 and 279 min, and for 4d05a88 23.5 and 130 min. The wall time is over
+the 30 minutes that CI aims at, and stands in signoff/pending as ci_time.
 
 ### Model
 
@@ -359,10 +366,11 @@ effective overdrive at a control voltage, for the loop gain table.
 | circuit/ | one SPICE subcircuit a block, and the top level leiden_iq.spice |
 | layout/ | one Magic script a drawn block, and the script that draws the pictures |
 | rtl/ctrl.sv | the sequencer |
+| model/ | the real-number model of the loop and its IRR testbench |
 | flow/ | the OpenROAD flow of the sequencer: its script, configuration, constraints and hooks |
 | benches/ | ngspice decks, one a figure group |
-| measure/ | sine fit, IRR, settling, loop step, relock, the mismatch budget, the logic bench and the flow's figures, run after or as benches |
+| measure/ | sine fit, IRR, settling, loop step, relock, the mismatch budget, the model fit, the logic bench and the flow's figures, run after or as benches |
 | tests/ | pytest cases for measure/, their inputs in tests/cases/, the logic testbench in tests/logic/, planted faults in tests/faults/ |
 | signoff/ | the locked limits, the configurations with the project's own rows, and the pending list |
 | crossings/ | the configuration of the runs outside CI |
-| doc/ | datasheet plots, layout pictures, the design review, the failures log and the crossings |
+| doc/ | the datasheet and its plots, layout pictures, the design review, the failures log and the crossings |
