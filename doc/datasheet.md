@@ -14,7 +14,7 @@ the outputs are ready.
 | Pin | Direction | Level | Function |
 |---|---|---|---|
 | in_p, in_n | input | 20 to 100 mV peak differential | IF input, AC coupled on chip (about 10 pF a pin) |
-| i_p, i_n | output | about 0.5 to 0.95 V DC | I, the low-pass branch, through a pMOS follower, for 1 pF on each pin |
+| i_p, i_n | output | 0.86 to 1.12 V DC over the corners | I, the low-pass branch, through a pMOS follower, for 1 pF on each pin |
 | q_p, q_n | output | as I | Q, the high-pass branch, leads I by 90 degrees |
 | ibias | input | 1 uA into the pin | bias reference |
 | pd | input | CMOS, vdd | power-down, active high |
@@ -47,7 +47,8 @@ The sequencer (rtl/ctrl.sv) drives pd, hold and range. Its own ports are:
 | load | 1 pF on each output pin |
 | clock | 16 MHz |
 
-The five corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), both with
+The output DC level is the mean of i_p in the irr runs at 2 MHz, 20 mV (CI run). The five corners
+are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 85 C), both with
 high resistor and capacitor values, and ff_cold (1.98 V, -40 C) and ff_hot (1.98 V, 85 C), both
 with low values.
 
@@ -94,8 +95,8 @@ corner's worst point and max the worst corner's, and for the others the reverse.
 
 The 24 fixed-seed mismatch samples at tt, 2 MHz, range B lock with an IRR of at least 31.3 dB at
 50 mV (row irr_mismatch, at least 30 dB) and 26.6 dB at 20 mV (row irr_mismatch_low, at least
-30 dB, missed). The detector pair leaves 2.2% sigma of I/Q amplitude error at 50 mV and 3.3% at
-20 mV; the README's mismatch budget names each contributor. A user who needs 30 dB at 20 mV at
+30 dB, missed). The samples' I/Q gain errors have a sigma of 2.2% at 50 mV and 3.3% at 20 mV (the
+same 24 samples of the CI run), and the README's mismatch budget names each contributor. A user who needs 30 dB at 20 mV at
 every part must trim or calibrate the amplitude balance outside the IP.
 
 ![Mismatch samples](mismatch.png)
@@ -165,4 +166,9 @@ drawn yet.
 - The model carries the network's response at one IF a range, the range centre; away from it, the
   sections are first order. Its detectors are fitted at 20 and 100 mV, so the model sweep between
   them interpolates.
+- The model's agreement rests on its phase error, which follows the transistors within 0.005
+  degrees at every corner (CI run). Its gain error differs from theirs by -0.033 to +0.023% (tt,
+  range B: -0.042% against -0.009%). The fit's front end biases the followers and detectors from
+  ideal 1 and 2 uA sources and loads each detector with replicas of the error amplifier's input
+  devices rather than the amplifier itself, which is the likely cause; no run has tested that.
 - Layout faults beyond the planted ones, ESD, latch-up and ageing are not checked.
