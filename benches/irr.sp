@@ -5,7 +5,12 @@ leiden-iq image rejection from power-down
 
 * PARAMETERS
 * vin source amplitude (V peak differential), fin IF (Hz), range 0 for A and 1 for B
-.param t_pd=2u t_hold=12u t_stop=180u
+.param t_pd=2u t_hold=12u t_window=20u
+* Time from hold to the fit window. It is one figure for every point today, and can become an
+* expression of the point's parameters and vdd, which come before this line. Temperature comes as
+* .temp, which no .param expression can read, so it would need a parameter of its own.
+.param t_lock=148u
+.param t_stop={t_hold+t_lock+t_window}
 
 * FORCE
 Vdd vdd 0 {vdd}
@@ -30,7 +35,6 @@ Xipd pdb 0 0 vdig vdig pd sky130_fd_sc_hd__inv_1
 Xihold holdb 0 0 vdig vdig hold sky130_fd_sc_hd__inv_1
 Xirange rangeb 0 0 vdig vdig rng sky130_fd_sc_hd__inv_1
 
-
 * loads
 Cip i_p 0 1p
 Cin i_n 0 1p
@@ -41,8 +45,17 @@ Cqn q_n 0 1p
 .include $ROOT/circuit/leiden_iq.spice
 Xdut in_p in_n i_p i_n q_p q_n ibias pd hold rng vdd 0 leiden_iq
 
+* R PROBE
+* One VCR unit outside the DUT, its gate driven from vctrl through a unity-gain buffer so that it
+* loads nothing, and its drain at 10 mV. Its current carries the ripple that vctrl puts on R.
+Eprobe gprobe 0 xdut.vctrl 0 1
+Vprobe dprobe 0 10m
+XMprobe dprobe gprobe 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * MEASURE
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.vctrl) v(xdut.xrccr.na_p) v(xdut.xrccr.na_n) i(vdd)
++ i(vprobe)
+.csparam t_pd={t_pd} t_hold={t_hold} t_stop={t_stop}
 .tran 5n {t_stop} 0 5n
 .control
 set wr_singlescale
@@ -53,7 +66,11 @@ let vctrl = v(xdut.vctrl)
 let na_p = v(xdut.xrccr.na_p)
 let na_n = v(xdut.xrccr.na_n)
 let idd = -i(vdd)
-linearize v(i_p) v(i_n) v(q_p) v(q_n) vctrl na_p na_n idd
-wrdata irr.dat v(i_p) v(i_n) v(q_p) v(q_n) vctrl na_p na_n idd
+let iprobe = -i(vprobe)
+linearize v(i_p) v(i_n) v(q_p) v(q_n) vctrl na_p na_n idd iprobe
+wrdata irr.dat v(i_p) v(i_n) v(q_p) v(q_n) vctrl na_p na_n idd iprobe
+echo t_pd $&t_pd > irr.par
+echo t_hold $&t_hold >> irr.par
+echo t_stop $&t_stop >> irr.par
 .endc
 .end

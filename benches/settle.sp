@@ -8,7 +8,7 @@ leiden-iq loop settling after enable and range changes, sequencer in d_cosim
 * the IF starts at the top edge of the starting range, moves to the bottom edge of the other range
 * with range_sel at t_change1 and returns with it at t_change2
 .param f_start={1.2e6*(1+range)} f_mid={1.6e6-0.8e6*range}
-.param t_reset=0.5u t_enable=1u t_change1=111u t_change2=221u t_stop=326u
+.param t_reset=0.5u t_enable=1u t_change1=73u t_change2=145u t_stop=217u
 * phase at each change, written out because numparam has no pi
 .param p1={6.283185307179586*f_start*t_change1} p2={p1+6.283185307179586*f_mid*(t_change2-t_change1)}
 

@@ -3,10 +3,18 @@ import math
 import numpy as np
 
 from measure.sine import cycle_amplitudes, fit_sine, quadrature_error, time_mean, time_window
-from measure.wrdata import RecordError, environment_value, read_record, report, signoff_path
+from measure.wrdata import (
+    RecordError,
+    environment_value,
+    read_parameters,
+    read_record,
+    report,
+    signoff_path,
+)
 
 # COLUMNS
-# The bench writes the DUT's inner nodes and the supply current as let vectors, idd being -i(vdd).
+# The bench writes the DUT's inner nodes and the supply and probe currents as let vectors, idd
+# being -i(vdd) and iprobe -i(vprobe).
 COLUMNS = {
     "time": ("time",),
     "i_p": ("v(i_p)",),
@@ -17,23 +25,74 @@ COLUMNS = {
     "na_p": ("na_p", "v(xdut.xrccr.na_p)"),
     "na_n": ("na_n", "v(xdut.xrccr.na_n)"),
     "idd": ("idd", ("i(vdd)", -1)),
+    "iprobe": ("iprobe", ("i(vprobe)", -1)),
 }
 
-RECORD_END = 180e-6  # stop time of the irr bench
+PARAMETERS = ("t_pd", "t_hold", "t_stop")
 WINDOW = 20e-6
 # The halves are compared by their error vectors (gain error, phase error in radians), not by IRR in
 # dB: near 60 dB a few hundredths of a percent of wobble is a dB apart, while near the 35 dB rows
 # 1 dB is 0.43 %.
 HALVES_LIMIT = 0.001
 
+# LOOP TIME CONSTANT
+# ln|e| is fitted from the first cycle after the peak below FIT_START of it, until |e| falls below
+# FIT_END of the peak or below SCATTER_FLOOR times the window's own scatter.
+FIT_START = 0.5
+FIT_END = 0.05
+SCATTER_FLOOR = 4
+MIN_FIT_CYCLES = 4
+MAX_FIT_RESIDUAL = 0.2  # rms, relative to |e|
 
-def amplitude_ratio_pp_db(t, i, q, freq, start, stop):
-    _, amplitude_i = cycle_amplitudes(t, i, freq, start, stop)
+
+def log_ratio(t, i, q, freq, start, stop):
+    """Cycle centres and ln(A_Q / A_I) of each whole cycle from start."""
+    ends, amplitude_i = cycle_amplitudes(t, i, freq, start, stop)
     _, amplitude_q = cycle_amplitudes(t, q, freq, start, stop)
     if np.any(amplitude_i <= 0) or np.any(amplitude_q <= 0):
         raise ValueError("an output has a cycle of zero amplitude")
-    ratio = 20 * np.log10(amplitude_q / amplitude_i)
-    return float(np.ptp(ratio))
+    return ends - 0.5 / freq, np.log(amplitude_q / amplitude_i)
+
+
+def loop_time_constant(centres, error, floor):
+    """Time constant of the decay of |error| from its peak, by a line through ln|error|."""
+    magnitude = np.abs(error)
+    peak_index = int(np.argmax(magnitude))
+    peak = magnitude[peak_index]
+    if not FIT_START * peak > floor:
+        raise RecordError(f"the I/Q amplitude error after hold peaks at {100 * peak:.3g} %, "
+                          f"too close to {SCATTER_FLOOR} times the fit window's scatter "
+                          f"({100 * floor:.3g} %) for a decay to be fitted")
+
+    below = np.flatnonzero(magnitude[peak_index:] < FIT_START * peak)
+    if below.size == 0:
+        raise RecordError(f"the I/Q amplitude error does not fall below {100 * FIT_START:g} % "
+                          f"of its peak of {100 * peak:.3g} % after hold")
+    first = peak_index + below[0]
+    end_level = max(FIT_END * peak, floor)
+    ended = np.flatnonzero(magnitude[first:] < end_level)
+    if ended.size == 0:
+        raise RecordError(f"the I/Q amplitude error does not fall below {100 * end_level:.3g} % "
+                          f"before the fit window")
+    last = first + ended[0]
+    if last - first < MIN_FIT_CYCLES:
+        raise RecordError(f"the I/Q amplitude error takes {last - first} cycles from "
+                          f"{FIT_START:g} to {end_level / peak:.3g} of its peak, fewer than "
+                          f"{MIN_FIT_CYCLES} for the time constant")
+
+    # least squares line through ln|e|, time in us
+    time_us = 1e6 * centres[first:last]
+    slope, intercept = np.polyfit(time_us, np.log(magnitude[first:last]), 1)
+    if not slope < 0:
+        raise RecordError(f"the I/Q amplitude error grows from {time_us[0]:.4g} us to "
+                          f"{time_us[-1]:.4g} us")
+    residual = magnitude[first:last] / np.exp(intercept + slope * time_us) - 1
+    rms = float(np.sqrt(np.mean(residual ** 2)))
+    if rms > MAX_FIT_RESIDUAL:
+        raise RecordError(f"the exponential fit of the I/Q amplitude error from "
+                          f"{time_us[0]:.4g} us to {time_us[-1]:.4g} us leaves {100 * rms:.3g} % "
+                          f"rms, not a single decay")
+    return -1 / slope
 
 
 def measure():
@@ -41,13 +100,21 @@ def measure():
     vin = environment_value("SIGNOFF_VIN")
     if fin <= 0 or vin <= 0:
         raise RecordError(f"SIGNOFF_FIN = {fin:g} and SIGNOFF_VIN = {vin:g} must be positive")
+    parameters = read_parameters(signoff_path("irr.par"), PARAMETERS)
+    t_pd, t_hold, t_stop = (parameters[name] for name in PARAMETERS)
     record = read_record(signoff_path("irr.dat"), COLUMNS)
     t = record["time"]
 
+    # CHECKS
+    if not (0 <= t_pd < t_hold and t_stop > 0):
+        raise RecordError(f"times out of order: t_pd {t_pd * 1e6:.6g} us, t_hold "
+                          f"{t_hold * 1e6:.6g} us, t_stop {t_stop * 1e6:.6g} us")
+    if t[-1] < t_stop * (1 - 1e-6):
+        raise RecordError(f"record ends at {t[-1] * 1e6:.6g} us, "
+                          f"before t_stop {t_stop * 1e6:.6g} us")
+
     # WINDOW
     # The window is the last whole number of input cycles in WINDOW, so harmonics fall out of the fit.
-    if t[-1] < RECORD_END * (1 - 1e-6):
-        raise RecordError(f"record ends at {t[-1] * 1e6:.6g} us, before {RECORD_END * 1e6:.6g} us")
     cycles = math.floor(WINDOW * fin * (1 + 1e-9))
     start = t[-1] - cycles / fin
     if t[0] > start:
@@ -75,11 +142,30 @@ def measure():
         raise RecordError(f"error vectors of the window halves differ by {100 * difference:.3f} % "
                           f"(IRR {first.irr_db:.3f} dB, {second.irr_db:.3f} dB), not settled")
 
-    # SUPPLY AND CONTROL
+    # LOOP TIME CONSTANT
+    # The error e is ln(A_Q / A_I) of each cycle from hold, less its value in the window.
+    if t[-1] - t_hold < 1 / fin:
+        raise RecordError(f"the record has no whole cycle after hold at {t_hold * 1e6:.6g} us "
+                          f"(it ends at {t[-1] * 1e6:.6g} us)")
+    if t[0] > t_hold:
+        raise RecordError(f"the record starts at {t[0] * 1e6:.6g} us, after hold at "
+                          f"{t_hold * 1e6:.6g} us")
+    _, window_ratio = log_ratio(t, i, q, fin, start, stop)
+    floor = SCATTER_FLOOR * float(np.std(window_ratio))
+    centres, ratio = log_ratio(t, i, q, fin, t_hold, start)
+    if centres.size == 0:
+        raise RecordError(f"no whole cycle between hold at {t_hold * 1e6:.6g} us and the fit window")
+    tau = loop_time_constant(centres, ratio - math.log(1 + error.gain_error), floor)
+
+    # SUPPLY, CONTROL AND R
     idd = time_mean(*cut(record["idd"]))
     vctrl = time_mean(*cut(record["vctrl"]))
     ripple = fit_sine(*cut(record["vctrl"]), 2 * fin).amplitude
     input_amplitude = fit_sine(*cut(record["na_p"] - record["na_n"]), fin).amplitude
+    probe = time_mean(*cut(record["iprobe"]))
+    if not probe > 0:
+        raise RecordError(f"the R probe carries {probe:.3g} A in the window")
+    r_ripple = fit_sine(*cut(record["iprobe"]), 2 * fin).amplitude / probe
 
     return {
         "irr_db": error.irr_db,
@@ -88,8 +174,12 @@ def measure():
         "idd_ua": 1e6 * idd,
         "vctrl_v": vctrl,
         "vctrl_ripple_mv": 1e3 * ripple,
+        "r_ripple_pct": 100 * r_ripple,
+        # R modulated by m at twice the IF costs m / 2 of amplitude error
+        "ripple_error_pct": 50 * r_ripple,
+        "tau_us": tau,
         "input_factor": input_amplitude / vin,
-        "amp_ratio_pp_db": amplitude_ratio_pp_db(t, i, q, fin, start, stop),
+        "amp_ratio_pp_db": 20 / math.log(10) * float(np.ptp(window_ratio)),
     }
 
 

@@ -3,7 +3,7 @@
 
 module ctrl #(
     parameter int HOLD_CYCLES  = 160,  // 10 us at 16 MHz
-    parameter int READY_CYCLES = 1600  // 100 us at 16 MHz
+    parameter int READY_CYCLES = 1024  // 64 us at 16 MHz
 ) (
     input  logic clk,
     input  logic rst_n,

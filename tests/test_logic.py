@@ -9,7 +9,7 @@ from test_measure import FIGURE, ROOT
 from measure import logic  # noqa: E402
 from measure.wrdata import RecordError  # noqa: E402
 
-GOOD = "ready rose at 101.094 us (enable)\nfailures = 0\nunknown_outputs = 0\n"
+GOOD = "ready rose at 65.094 us (enable)\nfailures = 0\nunknown_outputs = 0\n"
 
 
 # SUMMARY LINES

@@ -26,7 +26,7 @@ from measure.sine import (  # noqa: E402
 CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^\s*\w+\s*=")
 IRR_FIGURES = {"irr_db", "gain_error_pct", "phase_error_deg", "idd_ua", "vctrl_v", "vctrl_ripple_mv",
-               "input_factor", "amp_ratio_pp_db"}
+               "r_ripple_pct", "ripple_error_pct", "tau_us", "input_factor", "amp_ratio_pp_db"}
 SETTLE_FIGURES = {"enable_us", "range_us", "range_down_us", "range_up_us", "ready_error_db"}
 
 
@@ -191,9 +191,11 @@ def test_amplitude_error_of_dead_output_is_infinite():
 
 # RECORDS
 
-IRR_NAMES = ["time", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "vctrl", "na_p", "na_n", "idd"]
+IRR_NAMES = ["time", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "vctrl", "na_p", "na_n", "idd",
+             "iprobe"]
+IRR_TIMES = {"t_pd": 2e-6, "t_hold": 12e-6, "t_stop": 180e-6}
 SETTLE_NAMES = ["time", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(ready)", "vctrl"]
-SETTLE_TIMES = {"t_enable": 1e-6, "t_change1": 111e-6, "t_change2": 221e-6, "t_stop": 326e-6}
+SETTLE_TIMES = {"t_enable": 1e-6, "t_change1": 73e-6, "t_change2": 145e-6, "t_stop": 217e-6}
 
 
 def differential(v, common=0.9):
@@ -236,16 +238,41 @@ def write_wrdata(path, columns, case):
     path.write_text("".join(line + "\n" for line in lines))
 
 
+def write_par(path, parameters, case):
+    # echo in ngspice prints as %G does
+    text = "".join(f"{name} {value:G}\n" for name, value in parameters.items()
+                   if name not in case.get("par_drop", []))
+    if case.get("par_garble"):
+        text = text.replace("E-06", "E-0x6", 1)
+    if case.get("write_par", True):
+        path.write_text(text)
+
+
+def loop_error(decay, t, t_hold):
+    """ln(A_Q / A_I) after hold, less its final value: an exponential decay from size at hold,
+    which may start with the other sign (lead) and may ring (ring, ring_period)."""
+    since = np.clip(t - t_hold, 0, None)
+    error = np.exp(-since / decay["tau"])
+    if "lead" in decay:
+        error -= (1 + decay["lead"]) * np.exp(-since / decay["turn"])
+    if "ring" in decay:
+        error *= 1 + decay["ring"] * np.sin(2 * math.pi * since / decay["ring_period"])
+    return decay["size"] * error
+
+
 def irr_record(folder, case):
     fin = case.get("fin", 1e6)
-    t = uneven_time(case.get("start", 140e-6), case.get("stop", 180e-6))
+    times = IRR_TIMES | case.get("par", {})
+    t = uneven_time(case.get("start", 0.0), case.get("stop", IRR_TIMES["t_stop"]))
     phase = 2 * math.pi * fin * t
     theta = math.radians(case.get("phase_error_deg", 0.0))
-    gain = (1 + case.get("gain_error", 0.0)) * np.ones_like(t)
+    decay = {"size": 0.3, "tau": 8e-6} | case.get("decay", {})
+    gain = (1 + case.get("gain_error", 0.0)) * np.exp(loop_error(decay, t, IRR_TIMES["t_hold"]))
     if "oscillation" in case:
         wobble = case["oscillation"]
         gain *= 10 ** (wobble["db_pp"] / 40 * np.sin(2 * math.pi * wobble["freq"] * t
-                                                     + math.radians(wobble.get("phase_deg", 0.0))))
+                                                     + math.radians(wobble.get("phase_deg", 0.0)))
+                       * (t >= wobble.get("from", 0.0)))
     if "step" in case:
         gain *= np.where(t < case["step"]["time"], 1.0, case["step"]["gain"])
 
@@ -258,10 +285,13 @@ def irr_record(folder, case):
     i_p, i_n = differential(i + noise[0])
     q_p, q_n = differential(q + noise[1])
     na_p, na_n = differential(0.04 * np.sin(phase - 0.2), 0.0)
+    probe = {"pct": 0.1, "harmonic": 2} | case.get("probe", {})
+    iprobe = 0.1e-6 * (1 + probe["pct"] / 100 * np.sin(probe["harmonic"] * phase + 0.7))
     columns = dict(zip(IRR_NAMES, [t, i_p, i_n, q_p, q_n, 0.9 + 0.5e-3 * np.sin(2 * phase + 0.4),
-                                   na_p, na_n, 30e-6 + 1e-6 * np.sin(phase)]))
+                                   na_p, na_n, 30e-6 + 1e-6 * np.sin(phase), iprobe]))
     if case.get("write", True):
         write_wrdata(folder / "irr.dat", columns, case)
+    write_par(folder / "irr.par", times, case)
     return fin
 
 
@@ -296,20 +326,14 @@ def settle_record(folder, case):
     ready = np.zeros_like(t)
     ends = events[1:] + [math.inf]
     for k in case.get("ready_edges", [0, 1, 2]):
-        ready[(t >= events[k] + 100.06e-6) & (t < ends[k] + 20e-9)] = 1.8
+        ready[(t >= events[k] + 64.06e-6) & (t < ends[k] + 20e-9)] = 1.8
 
     columns = dict(zip(SETTLE_NAMES, [t, i_p, i_n, q_p, q_n, ready, 0.8 + 0 * t]))
     if case.get("write_dat", True):
         write_wrdata(folder / "settle.dat", columns, case)
 
-    # echo in ngspice prints as %G does
     parameters = dict(times, f_start=f_start, f_mid=f_mid) | case.get("par", {})
-    text = "".join(f"{name} {value:G}\n" for name, value in parameters.items()
-                   if name not in case.get("par_drop", []))
-    if case.get("par_garble"):
-        text = text.replace("E-06", "E-0x6", 1)
-    if case.get("write_par", True):
-        (folder / "settle.par").write_text(text)
+    write_par(folder / "settle.par", parameters, case)
 
 
 # POST SCRIPTS
@@ -384,6 +408,9 @@ def test_irr_post_reads_ngspice_record(tmp_path):
     assert figures["idd_ua"] == pytest.approx(30.0, abs=0.01)
     assert figures["vctrl_v"] == pytest.approx(0.9, abs=1e-4)
     assert figures["vctrl_ripple_mv"] == pytest.approx(1.0, abs=0.01)
+    assert figures["r_ripple_pct"] == pytest.approx(100 / 0.9 * 1e-3, abs=0.001)
+    assert figures["ripple_error_pct"] == pytest.approx(50 / 0.9 * 1e-3, abs=0.0005)
+    assert figures["tau_us"] == pytest.approx(10.0, rel=0.03)
     assert figures["input_factor"] == pytest.approx(0.8, abs=0.001)
     assert figures["amp_ratio_pp_db"] < 0.001
 
@@ -408,8 +435,21 @@ def test_deck_writes_the_columns_its_post_reads(deck, record, columns):
         assert found, f"{deck} writes none of {alternatives}"
 
 
-def test_settle_deck_writes_the_parameters_its_post_reads():
-    text = (ROOT / "benches" / "settle.sp").read_text()
-    echoed = re.findall(r"(?im)^\s*echo\s+(\w+)\s+\$&(\w+)\s*>>?\s*settle\.par\s*$", text)
-    assert [name for name, _ in echoed] == list(settle_post.PARAMETERS)
+@pytest.mark.parametrize("deck, record, parameters", [
+    ("irr.sp", "irr.par", irr_post.PARAMETERS),
+    ("settle.sp", "settle.par", settle_post.PARAMETERS),
+])
+def test_deck_writes_the_parameters_its_post_reads(deck, record, parameters):
+    text = (ROOT / "benches" / deck).read_text()
+    echoed = re.findall(rf"(?im)^\s*echo\s+(\w+)\s+\$&(\w+)\s*>>?\s*{re.escape(record)}\s*$",
+                        text)
+    assert [name for name, _ in echoed] == list(parameters)
     assert all(name == vector for name, vector in echoed)
+    assert re.search(rf"(?im)^\s*echo\s+\w+\s+\$&\w+\s*>\s*{re.escape(record)}\s*$", text)
+
+
+def test_irr_deck_stops_after_hold_lock_and_window():
+    text = (ROOT / "benches" / "irr.sp").read_text()
+    assert re.search(r"(?im)^\.param\s+t_stop\s*=\s*\{\s*t_hold\s*\+\s*t_lock\s*\+\s*t_window\s*\}",
+                     text)
+    assert re.search(r"(?im)^\.tran\s+\S+\s+\{t_stop\}", text)

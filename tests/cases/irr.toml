@@ -1,7 +1,12 @@
 # Synthetic records of the irr bench, built by tests/test_measure.py in a temporary folder.
-# I = a sin(wt) and Q = a (1 + gain_error) cos(wt + phase_error), each with 2 % third harmonic,
-# an offset and 10 uV of noise, on an uneven time step from start to stop (140 to 180 us unless
-# given). vctrl is 0.9 V with 0.5 mV at 2 fin, na_p - na_n is 40 mV at fin, and idd is 30 uA.
+# I = a sin(wt) and Q = a (1 + gain_error) exp(e) cos(wt + phase_error), each with 2 % third
+# harmonic, an offset and 10 uV of noise, on an uneven time step from start to stop (0 to 180 us
+# unless given). e is the loop's decay after hold, size exp(-(t - t_hold) / tau), 0.3 and 8 us
+# unless decay gives others; lead starts it at -lead size with a turn of its own time constant, and
+# ring multiplies it by 1 + ring sin(2 pi (t - t_hold) / ring_period). vctrl is 0.9 V with 0.5 mV
+# at 2 fin, na_p - na_n is 40 mV at fin, idd is 30 uA, and iprobe is 0.1 uA with pct % at harmonic
+# times fin (0.1 % at 2 fin unless probe gives others). irr.par gives t_pd 2 us, t_hold 12 us and
+# t_stop 180 us, or the case's par.
 # A case either gives each expected figure as [min, max] or names a word of the failure message.
 # SIGNOFF_VIN is 0.05 and SIGNOFF_FIN is fin (1 MHz unless given).
 
@@ -17,6 +22,9 @@ expect.vctrl_v = [0.89999, 0.90001]
 expect.vctrl_ripple_mv = [0.495, 0.505]
 expect.input_factor = [0.799, 0.801]
 expect.amp_ratio_pp_db = [0.0, 0.01]
+expect.r_ripple_pct = [0.099, 0.101]
+expect.ripple_error_pct = [0.0495, 0.0505]
+expect.tau_us = [7.76, 8.24]
 
 [known_pair_range_a]
 fin = 0.8e6
@@ -41,12 +49,12 @@ gain_error = 1.0
 expect.gain_error_pct = [99.99, 100.01]
 expect.irr_db = [6.01, 6.03]
 
-# 0.4 dB peak to peak at 190 kHz on Q: the 20 us fit averages it away, the cycle-by-cycle ratio
-# sees it through the sin(x)/x of a one-cycle window, 0.94 at 1 MHz
+# 0.4 dB peak to peak at 190 kHz on Q from 140 us, after the decay: the 20 us fit averages it away,
+# the cycle-by-cycle ratio sees it through the sin(x)/x of a one-cycle window, 0.94 at 1 MHz
 [ratio_oscillation]
 gain_error = 0.005
 phase_error_deg = 0.3
-oscillation = { db_pp = 0.4, freq = 190e3 }
+oscillation = { db_pp = 0.4, freq = 190e3, from = 140e-6 }
 expect.amp_ratio_pp_db = [0.34, 0.40]
 expect.irr_db = [47.0, 51.0]
 
@@ -87,7 +95,17 @@ expect.idd_ua = [29.99, 30.01]
 
 [truncated]
 stop = 170e-6
-fails = "before"
+fails = "before t_stop"
+
+# the record's end comes from irr.par
+[longer_record]
+stop = 200e-6
+par = { t_stop = 200e-6 }
+expect.tau_us = [7.76, 8.24]
+
+[stop_beyond_record]
+par = { t_stop = 190e-6 }
+fails = "before t_stop"
 
 [late_start]
 start = 165e-6
@@ -140,3 +158,106 @@ fails = "SIGNOFF_FIN"
 [missing_vin]
 environment = { SIGNOFF_VIN = "" }
 fails = "SIGNOFF_VIN"
+
+# IRR.PAR
+
+[par_missing]
+write_par = false
+fails = "cannot read"
+
+[par_garbled]
+par_garble = true
+fails = "parse"
+
+[par_lacks_stop]
+par_drop = ["t_stop"]
+fails = "lacks t_stop"
+
+[times_out_of_order]
+par = { t_pd = 20e-6 }
+fails = "out of order"
+
+# LOOP TIME CONSTANT
+# ln(A_Q / A_I) decays from hold with a known time constant, Q above or below I
+
+[tau_5us_q_high]
+gain_error = 0.01
+decay = { size = 0.2, tau = 5e-6 }
+expect.tau_us = [4.85, 5.15]
+expect.gain_error_pct = [0.998, 1.002]
+
+[tau_5us_q_low]
+gain_error = 0.01
+decay = { size = -0.2, tau = 5e-6 }
+expect.tau_us = [4.85, 5.15]
+
+[tau_12us_q_high]
+fin = 2.4e6
+decay = { size = 0.1, tau = 12e-6 }
+expect.tau_us = [11.64, 12.36]
+
+[tau_12us_q_low]
+fin = 2.4e6
+decay = { size = -0.1, tau = 12e-6 }
+expect.tau_us = [11.64, 12.36]
+
+# the error leaves hold at 20 % of the decay's size with the other sign and turns within about
+# 3 us, so the fit must start after the decay's own peak
+[tau_after_overshoot]
+gain_error = 0.01
+decay = { size = 0.2, tau = 12e-6, lead = 0.2, turn = 1e-6 }
+expect.tau_us = [11.64, 12.36]
+
+# the ratio stays where it was at hold, as with the loop held
+[ratio_never_decays]
+gain_error = 0.03
+decay = { size = 0.0 }
+fails = "scatter"
+
+# the ratio keeps its error at hold and steps to 1 % as the window begins
+[ratio_held_until_window]
+gain_error = 0.04
+decay = { size = 0.0 }
+step = { time = 160e-6, gain = 0.971154 }
+fails = "50 %"
+
+# 50 % to 5 % of the peak takes about one cycle
+[decay_too_fast]
+decay = { size = 0.2, tau = 0.5e-6 }
+fails = "fewer than 4"
+
+# an error that rings as it decays is not one exponential
+[decay_with_ringing]
+decay = { size = 0.2, tau = 12e-6, ring = 0.8, ring_period = 6e-6 }
+fails = "rms"
+
+[hold_after_record]
+par = { t_hold = 200e-6 }
+fails = "after hold"
+
+[record_starts_after_hold]
+start = 13e-6
+fails = "starts at"
+
+# R PROBE
+
+[ripple_2f]
+probe = { pct = 0.4 }
+expect.r_ripple_pct = [0.39, 0.41]
+expect.ripple_error_pct = [0.195, 0.205]
+expect.vctrl_ripple_mv = [0.495, 0.505]
+
+[ripple_at_fin]
+probe = { pct = 0.4, harmonic = 1 }
+expect.r_ripple_pct = [0.0, 0.01]
+expect.ripple_error_pct = [0.0, 0.005]
+
+# the probe current as ngspice names it, with its own sign
+[probe_branch]
+rename = { "iprobe" = "i(vprobe)" }
+negate = ["iprobe"]
+expect.r_ripple_pct = [0.099, 0.101]
+
+[probe_missing]
+drop = ["iprobe"]
+fails = "iprobe"

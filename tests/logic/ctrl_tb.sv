@@ -10,7 +10,7 @@ module ctrl_tb;
     localparam real VIN = 0.02;
     localparam real MAX_ERROR_DB = 0.2;
     localparam int  HOLD_CYCLES = 160;
-    localparam int  READY_CYCLES = 1600;
+    localparam int  READY_CYCLES = 1024;
     localparam int  FIT_CYCLES = 2;          // whole IF cycles in the amplitude fit
     localparam int  DEPTH = 1024;            // samples kept, two cycles at 0.8 MHz take 500
 
