@@ -4,26 +4,42 @@ leiden-iq error amplifier loop gain in unity gain
 .option num_threads=1
 
 * PARAMETERS
-* out sits near the middle of the vctrl window while the inputs sit at 0.45 V
-.param vcm=0.45 vout=0.8
+* The inputs sit at 0.45 V, inside the detectors' output range. The output is held at the tuning
+* map's preset level and 40 mV either side, which spans the lock points at every corner.
+.param vcm=0.45 dv=0.04
 
 * FORCE
 Vdd vdd 0 {vdd}
+Vref vref 0 {vdd}
+Iref vref ibias 1u
 Vpd pd 0 0
 Vhold hold 0 0
-* the bias block sinks 1 uA from ib
-Iib ib 0 1u
 Vcm inp 0 {vcm}
 
-* loop closed at DC through a level shift and the inductor, opened for AC by the capacitor
-Vshift out fb {vout-vcm}
+* BIAS
+* the bias block itself, whose PTAT line sets the amplifier's currents
+Xbias ibias pd vdd 0 vbf ib_err ib_det ib_pre bias
+
+* PRESET LEVEL
+* four copies of the map's exponential device on the preset current, as in the map during hold
+XMq1 vpre vpre 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMq2 vpre vpre 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMq3 vpre vpre 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMq4 vpre vpre 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Vpre ib_pre vpre 0
+
+* DC LOOP
+* fb = vcm + out - (vpre + shift), so the loop holds out at vpre + shift; the inductor closes it
+* at DC and the capacitor opens it for AC
+Efb fb x out vpre 1
+Vshift x 0 {vcm}
 Lbreak fb inn 1e12
 Cinject inn ac 1
 Vac ac 0 dc 0 ac 1
 
-* load: the top level's VCR gate filter, four VCRs of two w=0.5 l=5 units each, and the wires
-XRf out vctrl 0 sky130_fd_pr__res_high_po w=0.35 l=500
-XCf vctrl 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* LOAD
+* the tuning map with the network's eight VCR gates on vctrl, and the wires
+Xmap out vctrl nc_pre hold pd vdd 0 tunemap
 XMv1 0 vctrl 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMv2 0 vctrl 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMv3 0 vctrl 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -36,28 +52,48 @@ Cw_out out 0 10f
 Cw_vctrl vctrl 0 15f
 
 * DUT
-Xdut inp inn out ib pd hold vdd 0 erramp
+Xdut inp inn out ib_err pd hold vdd 0 erramp
 
-* ANALYSIS
-.save v(out) v(inn) v(inp) i(vdd)
-.ac dec 20 1m 100meg
-
-* MEASURE
+* ANALYSIS/MEASURE
+* each figure is the worst over the three output levels
+.save v(out) v(inn) v(inp) v(vpre) i(vdd)
+.csparam vcm={vcm} dv={dv}
 .control
-op
-let idd_ua = -i(vdd)*1e6
-let vos_mv = (v(inp)-v(inn))*1e3
-echo "supply current $&idd_ua uA"
-echo "input offset at this output level $&vos_mv mV"
-run
-let loop = -v(out)/v(inn)
-let mag = db(loop)
-let phase = 180/PI*cph(loop)
-meas ac ugb when mag=0
-meas ac phase_ugb find phase when mag=0
-let pm_deg = 180+phase_ugb
-let dc_gain_db = mag[0]
-let ugb_khz = ugb/1e3
+let worst_gain = 1000
+let worst_pm = 1000
+let worst_ugb = 1e12
+foreach k -1 0 1
+  let xv = vcm - $k*dv
+  alter vshift dc = $&xv
+  op
+  let vout = v(out)
+  let vpre = v(vpre)
+  let vos_mv = (v(inp)-v(inn))*1e3
+  let idd_ua = -i(vdd)*1e6
+  echo "output $&vout V against the preset $&vpre V: input offset $&vos_mv mV, supply $&idd_ua uA"
+  ac dec 20 1m 100meg
+  let loop = -v(out)/v(inn)
+  let mag = db(loop)
+  let phase = 180/PI*cph(loop)
+  meas ac ugb when mag=0
+  meas ac phase_ugb find phase when mag=0
+  let pm = 180+phase_ugb
+  let gain = mag[0]
+  echo "  dc gain $&gain dB, unity gain $&ugb Hz, phase margin $&pm degrees"
+  if gain < worst_gain
+    let worst_gain = gain
+  end
+  if pm < worst_pm
+    let worst_pm = pm
+  end
+  if ugb < worst_ugb
+    let worst_ugb = ugb
+  end
+  setplot const
+end
+let pm_deg = worst_pm
+let dc_gain_db = worst_gain
+let ugb_khz = worst_ugb/1e3
 echo "pm_deg = $&pm_deg"
 echo "dc_gain_db = $&dc_gain_db"
 echo "ugb_khz = $&ugb_khz"

@@ -30,13 +30,9 @@ Rsmn smn amn {rsrc}
 Rshp shp ahp {rsrc}
 Rshn shn ahn {rsrc}
 
-* follower bias pulled out of each ib pin
-Ibflp iflp 0 1u
-Ibfln ifln 0 1u
-Ibfmp ifmp 0 1u
-Ibfmn ifmn 0 1u
-Ibfhp ifhp 0 1u
-Ibfhn ifhn 0 1u
+* follower bias: one reference diode at 1 uA, as in the bias block
+XDf vbf vbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Ibf vbf 0 1u
 
 * detector bias into each ib pin, from its own supply so that idd holds the detector alone
 Iblo vref iblo 1u
@@ -52,12 +48,12 @@ Cdhp dhp 0 1p
 Cdhn dhn 0 1p
 
 * DUT
-Xflp alp dlp iflp vdd 0 follower
-Xfln aln dln ifln vdd 0 follower
-Xfmp amp dmp ifmp vdd 0 follower
-Xfmn amn dmn ifmn vdd 0 follower
-Xfhp ahp dhp ifhp vdd 0 follower
-Xfhn ahn dhn ifhn vdd 0 follower
+Xflp alp dlp vbf vdd 0 follower
+Xfln aln dln vbf vdd 0 follower
+Xfmp amp dmp vbf vdd 0 follower
+Xfmn amn dmn vbf vdd 0 follower
+Xfhp ahp dhp vbf vdd 0 follower
+Xfhn ahn dhn vbf vdd 0 follower
 Xdlo dlp dln outlo iblo vdlo 0 leveldet
 Xdmid dmp dmn outmid ibmid vdmid 0 leveldet
 Xdhi dhp dhn outhi ibhi vdhi 0 leveldet

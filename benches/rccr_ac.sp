@@ -20,16 +20,14 @@ Rsn sn in_n 10k
 Csp in_p 0 1p
 Csn in_n 0 1p
 
-* loads: the four followers, each biased with 1 uA and driving 1 pF
+* loads: the four followers on one reference diode at 1 uA, as in the bias block, each driving 1 pF
 .include $ROOT/circuit/follower.spice
-Xfip lp_p i_p ib_fip vdd 0 follower
-Xfin lp_n i_n ib_fin vdd 0 follower
-Xfqp hp_p q_p ib_fqp vdd 0 follower
-Xfqn hp_n q_n ib_fqn vdd 0 follower
-Iib_fip ib_fip 0 1u
-Iib_fin ib_fin 0 1u
-Iib_fqp ib_fqp 0 1u
-Iib_fqn ib_fqn 0 1u
+Xfip lp_p i_p vbf vdd 0 follower
+Xfin lp_n i_n vbf vdd 0 follower
+Xfqp hp_p q_p vbf vdd 0 follower
+Xfqn hp_n q_n vbf vdd 0 follower
+XDf vbf vbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Ibf vbf 0 1u
 Cip i_p 0 1p
 Cin i_n 0 1p
 Cqp q_p 0 1p

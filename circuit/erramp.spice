@@ -11,9 +11,11 @@ XRhd hold holdd vss sky130_fd_pr__res_high_po w=0.35 l=400
 XChd holdd vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * BIAS MIRROR
-* 4/2 units of 0.5 uA each. Units are repeated because one wide device does not scale with its width.
-XMb1 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMb2 ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ib is proportional to absolute temperature, so gm1 of the weak-inversion pair, and with it the
+* loop gain, does not fall as 1 / Ut. One 4/2 unit a branch: the tail takes ib, the second stage
+* three times ib, six times the current of each load branch. Units are repeated because one wide
+* device does not scale with its width.
+XMb ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMt tail ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMs1 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMs2 out ib vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -60,36 +62,20 @@ XR6 s6 vss vss sky130_fd_pr__res_high_po w=0.35 l=105
 * 20 mV) must still settle within 100 us. Rz at 2.4 times R6 tracks 1/gm of the second stage and
 * puts the zero near 100 kHz by estimate. A larger Rz adds lead there but raises the gain above
 * the zero, and with it the detectors' 2f ripple on vctrl.
-XRz n1 nz vss sky130_fd_pr__res_high_po w=0.35 l=250
+XRz n1 nz vss sky130_fd_pr__res_high_po w=0.35 l=320
 XCc out nz sky130_fd_pr__cap_mim_m3_1 w=76 l=76
 
 * REPLICA BIAS
-* during hold, out is tied to the preset replica and nz to a replica of the second stage, so Cc
-* already carries its running charge when hold falls
+* during hold nz and n1 are tied to a replica of the second stage, so Cc already carries its
+* running charge when hold falls; the tuning map holds out at its preset
 XSib ib hold ibr vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSibu ibr holdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMr1 preset ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMr2 preset ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMr3 preset ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMr4 preset ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMr5 preset ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMr6 preset ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbr1 vbal ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbr2 vbal ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbr3 vbal ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbr4 vbal ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbr5 vbal ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbr6 vbal ibr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* PRESET REPLICA
-* one VCR of two w=0.5 l=5 units, as in the network, diode-connected at 3 uA. The diode's overdrive
-* goes as 1 / sqrt(mobility) and the VCR's at lock as 1 / mobility, so one current cannot fit
-* every corner: 3 uA sits 0.1 V below the range centre at ss_hot, where the loop is slowest, and
-* 0.1 V above it at ff_cold, where it is fastest.
-XMqa preset preset vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMqb preset preset vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XSoutn preset hold out vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSoutp preset holdb out vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SECOND STAGE REPLICA
 * twice the second stage at twice its current, made 2% wider because its drain sits below out
@@ -102,6 +88,9 @@ XM6rf vbal vbal s6r vss sky130_fd_pr__nfet_01v8_lvt w=81.6 l=5 ad=23.664 as=23.6
 XR6r s6r vss vss sky130_fd_pr__res_high_po w=0.35 l=51.5
 XSbaln vbal hold nz vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSbalp vbal holdb nz vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* n1 is tied as well: its 10 pF of second-stage gate would take 3 us to follow through Rz
+XSn1n vbal hold n1 vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XSn1p vbal holdb n1 vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * POWER-DOWN
 XMoff ib pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -109,7 +98,7 @@ XMoz out pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 XMnz n1 pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * WIRE ESTIMATE
-* out is vctrl, whose wire is counted with the network
+* out is vint, whose wire is counted in the top level
 Cw_da da vss 5f
 Cw_n1 n1 vss 5f
 .ends

@@ -4,10 +4,10 @@
 Xrccr in_p in_n lp_p lp_n hp_p hp_n vctrl range vdd vss rccr
 
 * OUTPUT FOLLOWERS
-Xfip lp_p i_p ib_fip vdd vss follower
-Xfin lp_n i_n ib_fin vdd vss follower
-Xfqp hp_p q_p ib_fqp vdd vss follower
-Xfqn hp_n q_n ib_fqn vdd vss follower
+Xfip lp_p i_p vbf vdd vss follower
+Xfin lp_n i_n vbf vdd vss follower
+Xfqp hp_p q_p vbf vdd vss follower
+Xfqn hp_n q_n vbf vdd vss follower
 
 * LEVEL DETECTORS
 * both detectors hang on one bias line, so their tails share one gate voltage
@@ -16,18 +16,15 @@ Xdetq q_p q_n det_q ib_det vdd vss leveldet
 
 * INTEGRATOR
 * a detector's output falls as its amplitude rises, and a larger Q amplitude means R is above
-* 1/(wC), so det_i on the positive input raises vctrl
+* 1/(wC), so det_i on the positive input raises vint
 Xerr det_i det_q vint ib_err pd hold vdd vss erramp
 
-* VCR GATE FILTER
-* 500 kOhm and 1 pF with the VCR gates put a pole at 220 to 360 kHz over the corners. It sits
-* outside the error amplifier's feedback and takes the detectors' 2f ripple down 4.5 to 7 times
-* at 1.6 MHz and 13 to 21 times at 4.8 MHz.
-XRf vint vctrl vss sky130_fd_pr__res_high_po w=0.35 l=500
-XCf vctrl vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* TUNING MAP
+* vint sets ln R: a rising vint raises the replica current and vctrl, and lowers R
+Xmap vint vctrl ib_pre hold pd vdd vss tunemap
 
 * BIAS
-Xbias ibias pd vdd vss ib_fip ib_fin ib_fqp ib_fqn ib_err ib_det bias
+Xbias ibias pd vdd vss vbf ib_err ib_det ib_pre bias
 
 * WIRE ESTIMATE
 * The four wires from the drawn network to the followers carry equal estimates, because a load on
@@ -40,4 +37,5 @@ Cw_vc vctrl vss 15f
 Cw_deti det_i vss 10f
 Cw_detq det_q vss 10f
 Cw_vint vint vss 10f
+Cw_vbf vbf vss 20f
 .ends

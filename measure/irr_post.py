@@ -36,12 +36,12 @@ WINDOW = 20e-6
 HALVES_LIMIT = 0.001
 
 # LOOP TIME CONSTANT
-# ln|e| is fitted from the first cycle after the peak below FIT_START of it, until |e| falls below
+# ln|e| is fitted from the first window after the peak below FIT_START of it, until |e| falls below
 # FIT_END of the peak or below SCATTER_FLOOR times the window's own scatter.
 FIT_START = 0.5
 FIT_END = 0.05
 SCATTER_FLOOR = 4
-MIN_FIT_CYCLES = 4
+MIN_FIT_WINDOWS = 4
 MAX_FIT_RESIDUAL = 0.2  # rms, relative to |e|
 
 
@@ -52,6 +52,20 @@ def log_ratio(t, i, q, freq, start, stop):
     if np.any(amplitude_i <= 0) or np.any(amplitude_q <= 0):
         raise ValueError("an output has a cycle of zero amplitude")
     return ends - 0.5 / freq, np.log(amplitude_q / amplitude_i)
+
+
+def interleaved_log_ratio(t, i, q, freq, start, stop):
+    """ln(A_Q / A_I) of one-cycle windows that start every quarter cycle, in time order.
+
+    The strongest loops fall from half to a twentieth of their error within two or three cycles
+    of the IF, too few whole cycles for a fit. A one-cycle window scales an exponential by the
+    same factor wherever it sits, so the slope of ln|e| is unbiased.
+    """
+    parts = [log_ratio(t, i, q, freq, start + quarter / (4 * freq), stop) for quarter in range(4)]
+    centres = np.concatenate([centre for centre, _ in parts])
+    ratio = np.concatenate([value for _, value in parts])
+    order = np.argsort(centres)
+    return centres[order], ratio[order]
 
 
 def loop_time_constant(centres, error, floor):
@@ -75,10 +89,10 @@ def loop_time_constant(centres, error, floor):
         raise RecordError(f"the I/Q amplitude error does not fall below {100 * end_level:.3g} % "
                           f"before the fit window")
     last = first + ended[0]
-    if last - first < MIN_FIT_CYCLES:
-        raise RecordError(f"the I/Q amplitude error takes {last - first} cycles from "
+    if last - first < MIN_FIT_WINDOWS:
+        raise RecordError(f"the I/Q amplitude error takes {last - first} quarter cycles from "
                           f"{FIT_START:g} to {end_level / peak:.3g} of its peak, fewer than "
-                          f"{MIN_FIT_CYCLES} for the time constant")
+                          f"{MIN_FIT_WINDOWS} for the time constant")
 
     # least squares line through ln|e|, time in us
     time_us = 1e6 * centres[first:last]
@@ -152,7 +166,7 @@ def measure():
                           f"{t_hold * 1e6:.6g} us")
     _, window_ratio = log_ratio(t, i, q, fin, start, stop)
     floor = SCATTER_FLOOR * float(np.std(window_ratio))
-    centres, ratio = log_ratio(t, i, q, fin, t_hold, start)
+    centres, ratio = interleaved_log_ratio(t, i, q, fin, t_hold, start)
     if centres.size == 0:
         raise RecordError(f"no whole cycle between hold at {t_hold * 1e6:.6g} us and the fit window")
     tau = loop_time_constant(centres, ratio - math.log(1 + error.gain_error), floor)

@@ -221,10 +221,16 @@ decay = { size = 0.0 }
 step = { time = 160e-6, gain = 0.971154 }
 fails = "50 %"
 
-# 50 % to 5 % of the peak takes about one cycle
+# 50 % to 5 % of the peak takes under half a cycle, fewer than four quarter-cycle windows
 [decay_too_fast]
-decay = { size = 0.2, tau = 0.5e-6 }
+decay = { size = 0.2, tau = 0.15e-6 }
 fails = "fewer than 4"
+
+# the strongest loop, about 1.5 us at 0.8 MHz: 50 % to 5 % of the peak in under three cycles
+[tau_fast_loop]
+fin = 0.8e6
+decay = { size = -0.7, tau = 1.5e-6 }
+expect.tau_us = [1.45, 1.55]
 
 # an error that rings as it decays is not one exponential
 [decay_with_ringing]
