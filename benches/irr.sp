@@ -9,7 +9,7 @@ leiden-iq image rejection from power-down
 * Time from hold to the fit window. It is one figure for every point today, and can become an
 * expression of the point's parameters and vdd, which come before this line. Temperature comes as
 * .temp, which no .param expression can read, so it would need a parameter of its own.
-.param t_lock=148u
+.param t_lock=148u t_step=10n
 .param t_stop={t_hold+t_lock+t_window}
 
 * FORCE
@@ -56,7 +56,7 @@ XMprobe dprobe gprobe 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.14
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.vctrl) v(xdut.xrccr.na_p) v(xdut.xrccr.na_n) i(vdd)
 + i(vprobe)
 .csparam t_pd={t_pd} t_hold={t_hold} t_stop={t_stop}
-.tran 5n {t_stop} 0 5n
+.tran {t_step} {t_stop} 0 {t_step}
 .control
 set wr_singlescale
 set wr_vecnames
