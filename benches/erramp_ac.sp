@@ -1,7 +1,9 @@
 leiden-iq error amplifier loop gain in unity gain
 
 * OPTIONS
-.option num_threads=1
+* Sparse 1.3 loses the loop gain at the cold corners, against the 1e12 H and 1 F of the loop
+* break (tens of dB of scatter above 1 kHz); KLU solves the same deck cleanly.
+.option num_threads=1 klu
 
 * PARAMETERS
 * The inputs sit at 0.45 V, inside the detectors' output range. The output is held at the tuning

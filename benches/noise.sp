@@ -5,10 +5,12 @@ leiden-iq R modulation by the noise of the error amplifier, tuning map and bias
 .option num_threads=1 sparse
 
 * PARAMETERS
-* dslope is the smallest detector slope of the design, 37 mV per neper at ff_hot, 20 mV and
-* 2.4 MHz, where the loop suppresses least. glock is one VCR unit at the centre of range B, with
-* two units a VCR and R = 1 / (2 pi 2 MHz C_B) for C_B of 1.19 pF.
-.param vcm=0.45 dslope=0.037
+* The detector slope is the corner's smallest over the range edges and the amplitude range, from
+* the leveldet bench on the extracted detector (the loop gain table of the README), where the loop
+* suppresses least: tt 97.4, ss_cold 118.7, ss_hot 74.4, ff_cold 104.2 and ff_hot 36.6 mV per
+* neper. The corner is told by its supply and temperature. glock is one VCR unit at the centre of
+* range B, with two units a VCR and R = 1 / (2 pi 2 MHz C_B) for C_B of 1.19 pF.
+.param vcm=0.45
 .param rlock={1/(2*3.14159265*2e6*1.19e-12)} glock={0.5/rlock}
 .param vprobe=0.01 mprobe=1e8
 .param icheck=0.1u
@@ -50,8 +52,10 @@ Blnr lnr 0 V = ln(max(-i(Vprobe)/({mprobe*vprobe*glock}), 1e-6))
 
 * LOOP
 * The network and both detectors are replaced by a noiseless source: the positive input falls by
-* dslope for each neper of G above the lock, and inn sits at vcm, so the loop locks near glock.
-Binp inp 0 V = ({vcm}) - ({dslope})*v(lnr)
+* the detector slope for each neper of G above the lock, and inn sits at vcm, so the loop locks
+* near glock.
+Bslope dslope 0 V = {vdd} < 1.7 ? (temper < 0 ? 0.1187 : 0.0744) : ({vdd} > 1.9 ? (temper < 0 ? 0.1042 : 0.0366) : 0.0974)
+Binp inp 0 V = ({vcm}) - v(dslope)*v(lnr)
 
 * POLY NOISE CHECK
 * a res_high_po of Rz's size on its own current source, against 4kTR of its own resistance
@@ -68,6 +72,8 @@ let vctrl_v = v(vctrl)
 let lnr_dc = v(lnr)
 let rcheck_ohm = v(rcheck)/icheck
 let kelvin = v(tk)
+let dslope_mv = v(dslope)*1e3
+echo "dslope_mv = $&dslope_mv"
 echo "vint_v = $&vint_v"
 echo "vctrl_v = $&vctrl_v"
 echo "lnr_dc = $&lnr_dc"
@@ -109,8 +115,11 @@ foreach dev xbias.xrc1 xbias.xrc2 xbias.xrc3 xbias.xrc4
   let power[0] = power[0] + onoise_total_r.{$dev}.rbody^2 + onoise_total_r.{$dev}.rhead^2
 end
 
-foreach dev xerr.xmb xerr.xmt xerr.xms1 xerr.xms2 xerr.xms3
+foreach dev xerr.xmb xerr.xmt xerr.xms1 xerr.xms2 xerr.xms3 xerr.xms4 xerr.xms5 xerr.xms6
   let power[1] = power[1] + onoise_total.m.{$dev}.$pmos^2
+end
+foreach dev xerr.xrf1 xerr.xrf2 xerr.xrf3 xerr.xrf4
+  let power[1] = power[1] + onoise_total_r.{$dev}.rbody^2 + onoise_total_r.{$dev}.rhead^2
 end
 
 foreach dev xerr.xmp1a xerr.xmp1b xerr.xmp1c xerr.xmp1d xerr.xmp2a xerr.xmp2b xerr.xmp2c xerr.xmp2d
@@ -124,16 +133,15 @@ foreach dev xerr.xrl1 xerr.xrl2
   let power[3] = power[3] + onoise_total_r.{$dev}.rbody^2 + onoise_total_r.{$dev}.rhead^2
 end
 
-foreach dev xerr.xm6a xerr.xm6b xerr.xm6c xerr.xm6d xerr.xm6e xerr.xm6f
+foreach dev xerr.xm6a xerr.xm6b xerr.xm6c
   let power[4] = power[4] + onoise_total.m.{$dev}.$nlvt^2
 end
-let power[4] = power[4] + onoise_total_r.xerr.xr6.rbody^2 + onoise_total_r.xerr.xr6.rhead^2
 
 let power[5] = onoise_total_r.xerr.xrz.rbody^2 + onoise_total_r.xerr.xrz.rhead^2
 
 let power[6] = onoise_total.m.xmap.xmt.{$nmos}^2
 
-foreach dev xmap.xmpd xmap.xmpo1 xmap.xmpo2
+foreach dev xmap.xmpd xmap.xmpo
   let power[7] = power[7] + onoise_total.m.{$dev}.$pmos^2
 end
 

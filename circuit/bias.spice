@@ -27,12 +27,12 @@ XMfd vbf vbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58
 XMpd pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMd1 ib_det pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMd2 ib_det pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* preset current of the tuning map, about 0.56 uA: four units of W/L 0.035 against the diode's
-* 0.25, for four preset devices of the map's size
-XMpre1 ib_pre pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMpre2 ib_pre pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMpre3 ib_pre pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XMpre4 ib_pre pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=12 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* preset current of the tuning map, about 1.1 uA during hold only: four units of W/L 0.07
+* against the diode's 0.25, for four preset devices of the map's size
+XMpre1 ib_pre pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMpre2 ib_pre pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMpre3 ib_pre pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XMpre4 ib_pre pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=12 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * DETECTOR LINE START-UP
 * The detectors' sinks put about 34 pF of gate on ib_det, which 2 uA alone would take 13 us to

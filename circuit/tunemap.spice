@@ -9,12 +9,11 @@ XMhi_n holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.12
 * exp(vint / n Ut) across the whole window; its source is on vss, where vint is referred
 XMt nd vint vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* MIRROR 1:2
-* the replica takes twice the current of the exponential device, which halves the map's own
-* branch; l=4 units keep the diode node's pole above 1 MHz at 25 nA
+* MIRROR 1:1
+* Each device's relative current noise becomes half as much in ln R, so the exponential device
+* carries the replica's whole current. l=4 units keep the diode node's pole above 1 MHz at 50 nA.
 XMpd nd nd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpo1 vctrl nd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMpo2 vctrl nd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpo vctrl nd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VCR REPLICA
 * four of the network's VCR units in series, diode-connected, with the VCRs' own threshold and
@@ -28,7 +27,7 @@ XMr4 nr3 vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 p
 
 * VCTRL CAPACITOR
 * with the VCR and replica gates about 1 pF, against the replica's 0.45 to 0.8 MOhm at lock
-XCv vctrl vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+XCv vctrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * PRESET
 * During hold vint is tied to four copies of the exponential device carrying four times the
