@@ -20,7 +20,7 @@ Vcm inp 0 {vcm}
 
 * BIAS
 * the bias block itself, whose PTAT line sets the amplifier's currents
-Xbias ibias pd vdd 0 vbf ib_err ib_det ib_pre bias
+Xbias ibias pd vdd 0 vbf ib_err ib_st ib_det ib_pre bias
 
 * PRESET LEVEL
 * four copies of the map's exponential device on the preset current, as in the map during hold
@@ -54,7 +54,7 @@ Cw_out out 0 10f
 Cw_vctrl vctrl 0 15f
 
 * DUT
-Xdut inp inn out ib_err pd hold vdd 0 erramp
+Xdut inp inn out ib_err ib_st pd hold vdd 0 erramp
 
 * ANALYSIS/MEASURE
 * each figure is the worst over the three output levels

@@ -24,10 +24,10 @@ Vhold hold 0 0
 Vcm inn 0 dc {vcm} ac 1
 
 * BIAS
-Xbias ibias pd vdd 0 vbf ib_err ib_det ib_pre bias
+Xbias ibias pd vdd 0 vbf ib_err ib_st ib_det ib_pre bias
 
 * DUT
-Xerr inp inn vint ib_err pd hold vdd 0 erramp
+Xerr inp inn vint ib_err ib_st pd hold vdd 0 erramp
 Xmap vint vctrl ib_pre hold pd vdd 0 tunemap
 XMv1 0 vctrl 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMv2 0 vctrl 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -115,12 +115,13 @@ foreach dev xbias.xrc1 xbias.xrc2 xbias.xrc3 xbias.xrc4
   let power[0] = power[0] + onoise_total_r.{$dev}.rbody^2 + onoise_total_r.{$dev}.rhead^2
 end
 
-foreach dev xerr.xmb xerr.xmt xerr.xms1 xerr.xms2 xerr.xms3 xerr.xms4 xerr.xms5 xerr.xms6
+foreach dev xerr.xmb xerr.xmt
   let power[1] = power[1] + onoise_total.m.{$dev}.$pmos^2
 end
-foreach dev xerr.xrf1 xerr.xrf2 xerr.xrf3 xerr.xrf4
-  let power[1] = power[1] + onoise_total_r.{$dev}.rbody^2 + onoise_total_r.{$dev}.rhead^2
+foreach dev xerr.xmsd xerr.xms
+  let power[1] = power[1] + onoise_total.m.{$dev}.$plvt^2
 end
+let power[1] = power[1] + onoise_total.m.xbias.xmst.{$nmos}^2
 
 foreach dev xerr.xmp1a xerr.xmp1b xerr.xmp1c xerr.xmp1d xerr.xmp2a xerr.xmp2b xerr.xmp2c xerr.xmp2d
   let power[2] = power[2] + onoise_total.m.{$dev}.$plvt^2
@@ -133,7 +134,7 @@ foreach dev xerr.xrl1 xerr.xrl2
   let power[3] = power[3] + onoise_total_r.{$dev}.rbody^2 + onoise_total_r.{$dev}.rhead^2
 end
 
-foreach dev xerr.xm6a xerr.xm6b xerr.xm6c
+foreach dev xerr.xm6a xerr.xm6b
   let power[4] = power[4] + onoise_total.m.{$dev}.$nlvt^2
 end
 

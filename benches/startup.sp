@@ -43,21 +43,12 @@ XUf uf vbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 p
 Vmfol uf 0 0.9
 
 * ERROR AMPLIFIER LOAD
-* its 4/2 diode and the gates of the tail, the second stage and the six hold replica units; one
-* more unit into a fixed drain level reads the current that each unit copies
+* its 4/2 diode and the gate of the tail; one more unit into a fixed drain level reads the current
+* that the tail copies
 Vmerr derr err 0
 XDerr derr derr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XUerr uerr derr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Vmetail uerr 0 0.9
-XGerr1 vdd derr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGerr2 vdd derr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGerr3 vdd derr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGerr4 vdd derr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGerr5 vdd derr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGerr6 vdd derr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGerr7 vdd derr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGerr8 vdd derr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XGerr9 vdd derr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * DETECTOR LOAD
 * Both detectors hang on ib_det: eight stacks of two 1/20 diode devices and 3840 um2 of gate in
@@ -129,16 +120,25 @@ XUdeta udet ddet nudet 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.5
 XUdetb nudet ddet 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Vmtail vone udet 0
 
+* SECOND STAGE LOAD
+* the error amplifier's lvt 2/8 diode and the gates of its second-stage source and hold replica;
+* one more unit into a fixed drain level reads the current that each unit copies
+Vmst dst st 0
+XDst dst dst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGst1 vdd dst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XUst ust dst vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Vmstage ust 0 0.5
+
 * PRESET LOAD
 * the tuning map's preset diode, which the map connects during hold
 Vmpre pre dpre 0
 XDpre dpre dpre 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * DUT
-Xdut ibias pd vdd 0 vbf err det pre bias
+Xdut ibias pd vdd 0 vbf err st det pre bias
 
 * ANALYSIS
-.save i(vmfol) i(vmerr) i(vmetail) i(vmdet) i(vmtail) i(vmpre) v(ibias) v(pd)
+.save i(vmfol) i(vmerr) i(vmetail) i(vmst) i(vmstage) i(vmdet) i(vmtail) i(vmpre) v(ibias) v(pd)
 .tran 5n {t_stop} 0 20n
 
 * MEASURE
@@ -150,7 +150,7 @@ let t_pd = 2e-6
 let t_end = 30e-6
 let start = 0
 let bad = 0
-foreach name vmfol vmerr vmetail vmdet vmtail vmpre
+foreach name vmfol vmerr vmetail vmst vmstage vmdet vmtail vmpre
   meas tran fin_$name avg i($name) from=26u to=30u
   meas tran early_$name avg i($name) from=22u to=24u
   let f = fin_$name

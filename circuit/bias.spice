@@ -1,4 +1,4 @@
-.subckt bias ibias pd vdd vss vbf ib_err ib_det ib_pre
+.subckt bias ibias pd vdd vss vbf ib_err ib_st ib_det ib_pre
 
 * POWER-DOWN INVERTER
 XMi_p pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -13,6 +13,7 @@ XMoff ibias pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * NMOS SINKS
 XMsf vbf ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMst ib_st ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMpn pg ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * FOLLOWER REFERENCE
@@ -67,8 +68,8 @@ XMbo16 nbo pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.5
 
 * PTAT CORE
 * The error amplifier's bias. Two weak-inversion nMOS at a 1:8 size ratio carry equal currents
-* through the pMOS mirror, so 485 kOhm under the large one drops n Ut ln 8 and the current is
-* n Ut ln 8 / R, 0.16 uA at 27 C. The pair's gm1 is then ln 8 / (2 R), independent of temperature.
+* through the pMOS mirror, so 400 kOhm under the large one drops n Ut ln 8 and the current is
+* n Ut ln 8 / R, 0.18 uA at 27 C. The pair's gm1 is then ln 8 / (2 R), independent of temperature.
 XMc1 x x vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMc2a y x rc vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMc2b y x rc vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -78,11 +79,11 @@ XMc2e y x rc vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.
 XMc2f y x rc vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMc2g y x rc vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMc2h y x rc vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 485 kOhm as four straight segments
-XRc1 rc nrc1 vss sky130_fd_pr__res_high_po w=0.35 l=121
-XRc2 nrc1 nrc2 vss sky130_fd_pr__res_high_po w=0.35 l=121
-XRc3 nrc2 nrc3 vss sky130_fd_pr__res_high_po w=0.35 l=121
-XRc4 nrc3 vss vss sky130_fd_pr__res_high_po w=0.35 l=121
+* 400 kOhm as four straight segments
+XRc1 rc nrc1 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRc2 nrc1 nrc2 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRc3 nrc2 nrc3 vss sky130_fd_pr__res_high_po w=0.35 l=100
+XRc4 nrc3 vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 XMp1 x y vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMp2 y y vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMc3 ib_err x vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -17,14 +17,14 @@ Xdetq q_p q_n det_q ib_det vdd vss leveldet
 * INTEGRATOR
 * a detector's output falls as its amplitude rises, and a larger Q amplitude means R is above
 * 1/(wC), so det_i on the positive input raises vint
-Xerr det_i det_q vint ib_err pd hold vdd vss erramp
+Xerr det_i det_q vint ib_err ib_st pd hold vdd vss erramp
 
 * TUNING MAP
 * vint sets ln R: a rising vint raises the replica current and vctrl, and lowers R
 Xmap vint vctrl ib_pre hold pd vdd vss tunemap
 
 * BIAS
-Xbias ibias pd vdd vss vbf ib_err ib_det ib_pre bias
+Xbias ibias pd vdd vss vbf ib_err ib_st ib_det ib_pre bias
 
 * WIRE ESTIMATE
 * The four wires from the drawn network to the followers carry equal estimates, because a load on

@@ -26,12 +26,14 @@ XMr3 nr2 vctrl nr3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 p
 XMr4 nr3 vctrl vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * VCTRL CAPACITOR
-* with the VCR and replica gates about 1 pF, against the replica's 0.45 to 0.8 MOhm at lock
+* With the VCR and replica gates about 2 pF, against the replica's 0.3 to 0.8 MOhm at lock. The
+* map's own noise in ln R falls as the square root of this capacitance, and 1 pF left it at half
+* the noise budget at ff_cold; 30 um is the kit generator's largest unit.
 XCv vctrl vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * PRESET
 * During hold vint is tied to four copies of the exponential device carrying four times the
-* preset current, so the replica starts at twice that current, near the geometric middle of the
+* preset current, so the replica starts at the preset current, near the geometric middle of the
 * lock points. Four copies hold vint against Cc with 1/gm near 60 kOhm, so the preset settles
 * within the hold. The preset current flows only during hold.
 XSq ibp hold np vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42

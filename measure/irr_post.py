@@ -36,14 +36,15 @@ WINDOW = 20e-6
 HALVES_LIMIT = 0.001
 
 # LOOP TIME CONSTANT
-# ln|e| is fitted from the first window after the peak below FIT_START of it, until |e| falls below
-# FIT_END of the peak or below SCATTER_FLOOR times the window's own scatter.
-FIT_START = 0.5
-FIT_END = 0.05
+# The decay is timed from the last time |e| stands at START_LEVEL (or half its peak, if that is
+# lower) to the last time it stands at END_RATIO times less, between interleaved one-cycle
+# windows; both levels rise above SCATTER_FLOOR times the windows' scatter in the fit window. Timing the last crossings follows the envelope of a loop that rings as well as the
+# decay of one that does not, and the window of the figure's settling is the last 3 time constants.
+START_LEVEL = 0.01  # of ln(A_Q / A_I), 1 %
+END_RATIO = 10
 SCATTER_FLOOR = 4
+MIN_LEVEL_RATIO = 2
 MIN_FIT_WINDOWS = 4
-MAX_FIT_RESIDUAL = 0.2  # rms, relative to |e|
-
 
 def log_ratio(t, i, q, freq, start, stop):
     """Cycle centres and ln(A_Q / A_I) of each whole cycle from start."""
@@ -68,46 +69,36 @@ def interleaved_log_ratio(t, i, q, freq, start, stop):
     return centres[order], ratio[order]
 
 
-def loop_time_constant(centres, error, floor):
-    """Time constant of the decay of |error| from its peak, by a line through ln|error|."""
-    magnitude = np.abs(error)
-    peak_index = int(np.argmax(magnitude))
-    peak = magnitude[peak_index]
-    if not FIT_START * peak > floor:
+def last_crossing(centres, magnitude, level):
+    """Time at which |e| last falls through level, interpolated on ln|e|."""
+    above = np.flatnonzero(magnitude >= level)
+    k = int(above[-1])
+    if k == magnitude.size - 1:
+        raise RecordError(f"the I/Q amplitude error does not fall below {100 * level:.3g} % "
+                          f"before the fit window")
+    fraction = math.log(magnitude[k] / level) / math.log(magnitude[k] / magnitude[k + 1])
+    return centres[k] + fraction * (centres[k + 1] - centres[k])
+
+
+def loop_time_constant(centres, error, floor, freq):
+    """Time constant of the decay of |error|, from the time it takes to fall between two levels."""
+    # a mean over one cycle of interleaved windows takes out their scatter
+    magnitude = np.abs(np.convolve(error, np.full(4, 0.25), mode="same"))
+    peak = float(np.max(magnitude))
+    start_level = min(0.5 * peak, max(START_LEVEL, END_RATIO * floor))
+    end_level = max(start_level / END_RATIO, floor)
+    if not start_level >= MIN_LEVEL_RATIO * end_level:
         raise RecordError(f"the I/Q amplitude error after hold peaks at {100 * peak:.3g} %, "
                           f"too close to {SCATTER_FLOOR} times the fit window's scatter "
-                          f"({100 * floor:.3g} %) for a decay to be fitted")
-
-    below = np.flatnonzero(magnitude[peak_index:] < FIT_START * peak)
-    if below.size == 0:
-        raise RecordError(f"the I/Q amplitude error does not fall below {100 * FIT_START:g} % "
-                          f"of its peak of {100 * peak:.3g} % after hold")
-    first = peak_index + below[0]
-    end_level = max(FIT_END * peak, floor)
-    ended = np.flatnonzero(magnitude[first:] < end_level)
-    if ended.size == 0:
-        raise RecordError(f"the I/Q amplitude error does not fall below {100 * end_level:.3g} % "
-                          f"before the fit window")
-    last = first + ended[0]
-    if last - first < MIN_FIT_WINDOWS:
-        raise RecordError(f"the I/Q amplitude error takes {last - first} quarter cycles from "
-                          f"{FIT_START:g} to {end_level / peak:.3g} of its peak, fewer than "
-                          f"{MIN_FIT_WINDOWS} for the time constant")
-
-    # least squares line through ln|e|, time in us
-    time_us = 1e6 * centres[first:last]
-    slope, intercept = np.polyfit(time_us, np.log(magnitude[first:last]), 1)
-    if not slope < 0:
-        raise RecordError(f"the I/Q amplitude error grows from {time_us[0]:.4g} us to "
-                          f"{time_us[-1]:.4g} us")
-    residual = magnitude[first:last] / np.exp(intercept + slope * time_us) - 1
-    rms = float(np.sqrt(np.mean(residual ** 2)))
-    if rms > MAX_FIT_RESIDUAL:
-        raise RecordError(f"the exponential fit of the I/Q amplitude error from "
-                          f"{time_us[0]:.4g} us to {time_us[-1]:.4g} us leaves {100 * rms:.3g} % "
-                          f"rms, not a single decay")
-    return -1 / slope
-
+                          f"({100 * floor:.3g} %) for a decay to be timed")
+    start = last_crossing(centres, magnitude, start_level)
+    end = last_crossing(centres, magnitude, end_level)
+    span = end - start
+    if span * 4 * freq < MIN_FIT_WINDOWS:
+        raise RecordError(f"the I/Q amplitude error falls from {100 * start_level:.3g} % to "
+                          f"{100 * end_level:.3g} % in {span * 1e6:.3g} us, fewer than "
+                          f"{MIN_FIT_WINDOWS} quarter-cycle windows for the time constant")
+    return 1e6 * span / math.log(start_level / end_level)
 
 def measure():
     fin = environment_value("SIGNOFF_FIN")
@@ -165,11 +156,12 @@ def measure():
         raise RecordError(f"the record starts at {t[0] * 1e6:.6g} us, after hold at "
                           f"{t_hold * 1e6:.6g} us")
     _, window_ratio = log_ratio(t, i, q, fin, start, stop)
-    floor = SCATTER_FLOOR * float(np.std(window_ratio))
+    _, interleaved = interleaved_log_ratio(t, i, q, fin, start, stop)
+    floor = SCATTER_FLOOR * float(np.std(np.convolve(interleaved, np.full(4, 0.25), mode="valid")))
     centres, ratio = interleaved_log_ratio(t, i, q, fin, t_hold, start)
     if centres.size == 0:
         raise RecordError(f"no whole cycle between hold at {t_hold * 1e6:.6g} us and the fit window")
-    tau = loop_time_constant(centres, ratio - math.log(1 + error.gain_error), floor)
+    tau = loop_time_constant(centres, ratio - float(np.mean(interleaved)), floor, fin)
 
     # SUPPLY, CONTROL AND R
     idd = time_mean(*cut(record["idd"]))

@@ -178,7 +178,20 @@ def device_lines(text, names):
     return lines
 
 
-def test_erramp_ac_load_is_the_top_level_filter():
+def vcr_gates(text):
+    """Units on vctrl's gate with their sizes, the channel nodes left out."""
+    return sorted(re.findall(r"(?im)^X\w+\s+\S+\s+vctrl\s+\S+\s+\S+\s+(sky130_fd_pr__nfet_01v8_lvt\s+w=\S+\s+l=\S+)",
+                             text))
+
+
+def test_erramp_ac_load_is_the_top_level_map():
     top = (ROOT / "circuit" / "leiden_iq.spice").read_text()
+    network = (ROOT / "circuit" / "rccr.spice").read_text()
     bench = (ROOT / "benches" / "erramp_ac.sp").read_text()
-    assert device_lines(bench, ["XRf", "XCf"]) == device_lines(top, ["XRf", "XCf"])
+    # the map hangs on the amplifier's output in both
+    assert re.search(r"(?im)^Xmap\s+vint\s+vctrl\s+.*\btunemap\s*$", top)
+    assert re.search(r"(?im)^Xmap\s+out\s+vctrl\s+.*\btunemap\s*$", bench)
+    assert re.search(r"(?im)^Xerr\s+\S+\s+\S+\s+vint\s", top)
+    # and vctrl carries the network's VCR gates, unit for unit
+    assert len(vcr_gates(network)) == 8
+    assert vcr_gates(bench) == vcr_gates(network)

@@ -24,7 +24,7 @@ expect.input_factor = [0.799, 0.801]
 expect.amp_ratio_pp_db = [0.0, 0.01]
 expect.r_ripple_pct = [0.099, 0.101]
 expect.ripple_error_pct = [0.0495, 0.0505]
-expect.tau_us = [7.76, 8.24]
+expect.tau_us = [7.4, 8.6]
 
 [known_pair_range_a]
 fin = 0.8e6
@@ -101,7 +101,7 @@ fails = "before t_stop"
 [longer_record]
 stop = 200e-6
 par = { t_stop = 200e-6 }
-expect.tau_us = [7.76, 8.24]
+expect.tau_us = [7.4, 8.6]
 
 [stop_beyond_record]
 par = { t_stop = 190e-6 }
@@ -178,35 +178,36 @@ par = { t_pd = 20e-6 }
 fails = "out of order"
 
 # LOOP TIME CONSTANT
-# ln(A_Q / A_I) decays from hold with a known time constant, Q above or below I
+# ln(A_Q / A_I) decays from hold with a known time constant, Q above or below I. The one-cycle
+# windows on the uneven time step scatter by about 1e-4, so the figure is expected within 8 %.
 
 [tau_5us_q_high]
 gain_error = 0.01
 decay = { size = 0.2, tau = 5e-6 }
-expect.tau_us = [4.85, 5.15]
+expect.tau_us = [4.6, 5.4]
 expect.gain_error_pct = [0.998, 1.002]
 
 [tau_5us_q_low]
 gain_error = 0.01
 decay = { size = -0.2, tau = 5e-6 }
-expect.tau_us = [4.85, 5.15]
+expect.tau_us = [4.6, 5.4]
 
 [tau_12us_q_high]
 fin = 2.4e6
 decay = { size = 0.1, tau = 12e-6 }
-expect.tau_us = [11.64, 12.36]
+expect.tau_us = [11.0, 13.0]
 
 [tau_12us_q_low]
 fin = 2.4e6
 decay = { size = -0.1, tau = 12e-6 }
-expect.tau_us = [11.64, 12.36]
+expect.tau_us = [11.0, 13.0]
 
 # the error leaves hold at 20 % of the decay's size with the other sign and turns within about
 # 3 us, so the fit must start after the decay's own peak
 [tau_after_overshoot]
 gain_error = 0.01
 decay = { size = 0.2, tau = 12e-6, lead = 0.2, turn = 1e-6 }
-expect.tau_us = [11.64, 12.36]
+expect.tau_us = [11.0, 13.0]
 
 # the ratio stays where it was at hold, as with the loop held
 [ratio_never_decays]
@@ -219,23 +220,29 @@ fails = "scatter"
 gain_error = 0.04
 decay = { size = 0.0 }
 step = { time = 160e-6, gain = 0.971154 }
-fails = "50 %"
+fails = "does not fall"
 
-# 50 % to 5 % of the peak takes under half a cycle, fewer than four quarter-cycle windows
+# 1 % to 0.1 % takes under half a cycle, fewer than four quarter-cycle windows
 [decay_too_fast]
 decay = { size = 0.2, tau = 0.15e-6 }
 fails = "fewer than 4"
 
-# the strongest loop, about 1.5 us at 0.8 MHz: 50 % to 5 % of the peak in under three cycles
+# the strongest loop, about 1.5 us at 0.8 MHz: 1 % to 0.1 % in under three cycles
 [tau_fast_loop]
 fin = 0.8e6
 decay = { size = -0.7, tau = 1.5e-6 }
 expect.tau_us = [1.45, 1.55]
 
-# an error that rings as it decays is not one exponential
+# an error that rings as it decays is timed by its envelope
 [decay_with_ringing]
 decay = { size = 0.2, tau = 12e-6, ring = 0.8, ring_period = 6e-6 }
-fails = "rms"
+expect.tau_us = [10.8, 13.2]
+
+# an error that rings about the lock and does not decay has no time constant, and the window
+# halves disagree
+[ringing_without_decay]
+decay = { size = 0.02, tau = 1e-3, ring = 0.8, ring_period = 6e-6 }
+fails = "halves"
 
 [hold_after_record]
 par = { t_hold = 200e-6 }
