@@ -1,15 +1,20 @@
 leiden-iq image rejection from power-down
 
 * OPTIONS
-.option num_threads=1 reltol=1e-4 method=gear
+* Trapezoidal integration. At ss_hot, 2.4 MHz, 20 mV gear's own error moved IRR by 0.7 dB from 70
+* to 140 points a cycle, trap's by 0.3 dB.
+.option num_threads=1 reltol=1e-4 method=trap
 
 * PARAMETERS
 * vin source amplitude (V peak differential), fin IF (Hz), range 0 for A and 1 for B
-.param t_pd=2u t_hold=12u t_window=20u
-* Time from hold to the fit window. It is one figure for every point today, and can become an
-* expression of the point's parameters and vdd, which come before this line. Temperature comes as
-* .temp, which no .param expression can read, so it would need a parameter of its own.
-.param t_lock=148u t_step=10n
+.param t_pd=2u t_hold=12u t_window=10u
+* Time from hold to the fit window, from the loop's time constant at each point (README, CI
+* time). Temperature comes as .temp, which no .param expression reads, so the corner is told by
+* its supply alone: the typical loop settles in 38 us, the others within 78 us at 20 mV and
+* 48 us at 100 mV.
+.param t_lock={abs(vdd-1.8) < 0.01 ? 38u : (vin < 0.05 ? 78u : 48u)}
+* 80 points a cycle, at most 10 ns
+.param t_step={min(10n, 1/(80*fin))}
 .param t_stop={t_hold+t_lock+t_window}
 
 * FORCE
@@ -55,7 +60,7 @@ XMprobe dprobe gprobe 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.14
 * MEASURE
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.vctrl) v(xdut.xrccr.na_p) v(xdut.xrccr.na_n) i(vdd)
 + i(vprobe)
-.csparam t_pd={t_pd} t_hold={t_hold} t_stop={t_stop}
+.csparam t_pd={t_pd} t_hold={t_hold} t_window={t_window} t_stop={t_stop}
 .tran {t_step} {t_stop} 0 {t_step}
 .control
 set wr_singlescale
@@ -71,6 +76,7 @@ linearize v(i_p) v(i_n) v(q_p) v(q_n) vctrl na_p na_n idd iprobe
 wrdata irr.dat v(i_p) v(i_n) v(q_p) v(q_n) vctrl na_p na_n idd iprobe
 echo t_pd $&t_pd > irr.par
 echo t_hold $&t_hold >> irr.par
+echo t_window $&t_window >> irr.par
 echo t_stop $&t_stop >> irr.par
 .endc
 .end

@@ -6,7 +6,7 @@ leiden-iq level detector slope, level, ripple and current
 * PARAMETERS
 * vin source amplitude (V peak differential); the slope comes from two copies at 0.9 and 1.1 vin
 * 0.495 vin/2 per follower gate gives 0.47 vin at the detector after the follower gain of 0.95
-.param fin=1e6 rsrc=30k t_stop=40u
+.param fin=1e6 rsrc=30k t_stop=30u
 .param vlo={0.495*0.9*vin/2} vmid={0.495*vin/2} vhi={0.495*1.1*vin/2}
 
 * FORCE
@@ -84,12 +84,12 @@ Cwhi outhi 0 10f
 .tran 5n {t_stop} 0 5n
 .control
 run
-meas tran out_lo avg v(outlo) from=30u to=40u
-meas tran out_mid avg v(outmid) from=30u to=40u
-meas tran out_hi avg v(outhi) from=30u to=40u
-meas tran out_max max v(outmid) from=35u to=40u
-meas tran out_min min v(outmid) from=35u to=40u
-meas tran idd_mid avg i(vdmid) from=30u to=40u
+meas tran out_lo avg v(outlo) from=20u to=30u
+meas tran out_mid avg v(outmid) from=20u to=30u
+meas tran out_hi avg v(outhi) from=20u to=30u
+meas tran out_max max v(outmid) from=25u to=30u
+meas tran out_min min v(outmid) from=25u to=30u
+meas tran idd_mid avg i(vdmid) from=20u to=30u
 * the output falls as the amplitude rises
 let d_mv = 1000*(out_lo - out_hi)/ln(1.1/0.9)
 let out_v = out_mid

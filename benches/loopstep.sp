@@ -5,11 +5,10 @@ leiden-iq amplitude loop response to a 5% IF step
 
 * PARAMETERS
 * vin source amplitude (V peak differential), range 0 for A and 1 for B
-* the loop locks at the bottom edge of the range and the IF steps up by 5% at t_step; the weakest
-* loops there (ff_hot and ss_hot, 20 mV) are still moving 40 us after hold falls, so the step waits
-* 68 us
+* the loop locks at the bottom edge of the range and the IF steps up by 5% at t_step, 38 us after
+* hold, six time constants of the weakest loop there (ss_hot, 1.6 MHz, 20 mV)
 .param f_before={0.8e6*(1+range)} f_after={1.05*f_before}
-.param t_pd=2u t_hold=12u t_step=80u t_stop=130u
+.param t_pd=2u t_hold=12u t_step=50u t_stop=100u
 * phase at the step, written out because numparam has no pi
 .param p_step={6.283185307179586*f_before*t_step}
 

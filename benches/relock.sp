@@ -5,9 +5,10 @@ leiden-iq amplitude loop relock after the IF is gated off
 
 * PARAMETERS
 * vin source amplitude (V peak differential), range 0 for A at 0.8 MHz and 1 for B at 2 MHz
-* the IF is gated off from t_off to t_on; t_stop leaves room to measure a relock of 100 us
+* the IF is gated off from t_off to t_on; t_stop leaves 70 us to relock, and a relock that
+* has not settled 10 us before t_stop fails the post
 .param fin={0.8e6+1.2e6*range}
-.param t_pd=2u t_hold=12u t_off=40u t_on=140u t_stop=250u t_ramp=5n
+.param t_pd=2u t_hold=12u t_off=30u t_on=130u t_stop=200u t_ramp=5n
 
 * FORCE
 Vdd vdd 0 {vdd}

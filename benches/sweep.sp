@@ -4,10 +4,11 @@ leiden-iq control voltage over a frequency sweep
 .option num_threads=1 reltol=1e-4 method=gear
 
 * PARAMETERS
-* five IF steps across the range, the first held 100 us to lock, the others 50 us each
+* five IF steps across the range, the first held 60 us to lock, the others 40 us each, four
+* time constants of the weakest loop at 50 mV
 .param fa={0.8e6*(1+range)} fstep={0.1e6*(1+range)}
 .param f0={fa} f1={fa+fstep} f2={fa+2*fstep} f3={fa+3*fstep} f4={fa+4*fstep}
-.param t1=100u t2=150u t3=200u t4=250u t_stop=300u
+.param t1=60u t2=100u t3=140u t4=180u t_stop=220u
 .param p1={6.283185307179586*f0*t1} p2={p1+6.283185307179586*f1*(t2-t1)} p3={p2+6.283185307179586*f2*(t3-t2)} p4={p3+6.283185307179586*f3*(t4-t3)}
 .param t_pd=2u t_hold=12u
 
@@ -51,11 +52,11 @@ Xdut in_p in_n i_p i_n q_p q_n ibias pd hold rng vdd 0 leiden_iq
 .tran 10n {t_stop} 0 10n
 .control
 run
-meas tran vc0 avg v(xdut.vctrl) from=90u to=100u
-meas tran vc1 avg v(xdut.vctrl) from=140u to=150u
-meas tran vc2 avg v(xdut.vctrl) from=190u to=200u
-meas tran vc3 avg v(xdut.vctrl) from=240u to=250u
-meas tran vc4 avg v(xdut.vctrl) from=290u to=300u
+meas tran vc0 avg v(xdut.vctrl) from=50u to=60u
+meas tran vc1 avg v(xdut.vctrl) from=90u to=100u
+meas tran vc2 avg v(xdut.vctrl) from=130u to=140u
+meas tran vc3 avg v(xdut.vctrl) from=170u to=180u
+meas tran vc4 avg v(xdut.vctrl) from=210u to=220u
 let d1 = vc1-vc0
 let d2 = vc2-vc1
 let d3 = vc3-vc2

@@ -57,11 +57,10 @@ XM6a out n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.5
 XM6b out n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=40 l=5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * COMPENSATION
-* Cc of 11.6 pF sets the amplitude loop between its two ends: the strongest loop (ff_cold,
-* 0.8 MHz) must cross over well below the detectors' delay, and the weakest (ss_hot, 2.4 MHz,
-* 20 mV) must still settle within 100 us. Rz at 2.4 times R6 tracks 1/gm of the second stage and
-* puts the zero near 100 kHz by estimate. A larger Rz adds lead there but raises the gain above
-* the zero, and with it the detectors' 2f ripple on vctrl.
+* Cc of 11.6 pF with the PTAT tail puts fu at 16 to 35 kHz over the corners, which takes the
+* weakest loop (ss_hot, 2.4 MHz, 20 mV) to about 11 us and leaves the strongest (ff_cold, 0.8 MHz)
+* about 15% of overshoot. Rz of 180 kOhm against 1/gm2 of about 35 kOhm puts the zero near
+* 95 kHz. Loop gain is set by gm1, not Cc: above the zero the gain levels off at gm1 (Rz - 1/gm2).
 XRz n1 nz vss sky130_fd_pr__res_high_po w=0.35 l=180
 XCc out nz sky130_fd_pr__cap_mim_m3_1 w=76 l=76
 

@@ -58,14 +58,12 @@ Rsip sp aip 30k
 Rsin sn ain 30k
 Rsqp sp aqp 30k
 Rsqn sn aqn 30k
-Ibfip ifip 0 1u
-Ibfin ifin 0 1u
-Ibfqp ifqp 0 1u
-Ibfqn ifqn 0 1u
-Xfip aip dip ifip vdd 0 follower
-Xfin ain din ifin vdd 0 follower
-Xfqp aqp dqp ifqp vdd 0 follower
-Xfqn aqn dqn ifqn vdd 0 follower
+XDf vbf vbf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Ibf vbf 0 1u
+Xfip aip dip vbf vdd 0 follower
+Xfin ain din vbf vdd 0 follower
+Xfqp aqp dqp vbf vdd 0 follower
+Xfqn aqn dqn vbf vdd 0 follower
 Cdip dip 0 1p
 Cdin din 0 1p
 Cdqp dqp 0 1p

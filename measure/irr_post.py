@@ -28,8 +28,7 @@ COLUMNS = {
     "iprobe": ("iprobe", ("i(vprobe)", -1)),
 }
 
-PARAMETERS = ("t_pd", "t_hold", "t_stop")
-WINDOW = 20e-6
+PARAMETERS = ("t_pd", "t_hold", "t_window", "t_stop")
 # The halves are compared by their error vectors (gain error, phase error in radians), not by IRR in
 # dB: near 60 dB a few hundredths of a percent of wobble is a dB apart, while near the 35 dB rows
 # 1 dB is 0.43 %.
@@ -58,9 +57,9 @@ def log_ratio(t, i, q, freq, start, stop):
 def interleaved_log_ratio(t, i, q, freq, start, stop):
     """ln(A_Q / A_I) of one-cycle windows that start every quarter cycle, in time order.
 
-    The strongest loops fall from half to a twentieth of their error within two or three cycles
-    of the IF, too few whole cycles for a fit. A one-cycle window scales an exponential by the
-    same factor wherever it sits, so the slope of ln|e| is unbiased.
+    The strongest loops fall from 1% to 0.1% of error within three or four cycles of the IF, too
+    few whole cycles to time. A one-cycle window scales an exponential by the same factor wherever
+    it sits, so the time between two levels is unbiased.
     """
     parts = [log_ratio(t, i, q, freq, start + quarter / (4 * freq), stop) for quarter in range(4)]
     centres = np.concatenate([centre for centre, _ in parts])
@@ -106,7 +105,7 @@ def measure():
     if fin <= 0 or vin <= 0:
         raise RecordError(f"SIGNOFF_FIN = {fin:g} and SIGNOFF_VIN = {vin:g} must be positive")
     parameters = read_parameters(signoff_path("irr.par"), PARAMETERS)
-    t_pd, t_hold, t_stop = (parameters[name] for name in PARAMETERS)
+    t_pd, t_hold, window, t_stop = (parameters[name] for name in PARAMETERS)
     record = read_record(signoff_path("irr.dat"), COLUMNS)
     t = record["time"]
 
@@ -114,13 +113,18 @@ def measure():
     if not (0 <= t_pd < t_hold and t_stop > 0):
         raise RecordError(f"times out of order: t_pd {t_pd * 1e6:.6g} us, t_hold "
                           f"{t_hold * 1e6:.6g} us, t_stop {t_stop * 1e6:.6g} us")
-    if t[-1] < t_stop * (1 - 1e-6):
+    # the linearized record ends on its last whole sample, up to one sample before t_stop
+    if t.size < 2 or t[-1] < t_stop - 1.01 * (t[-1] - t[-2]):
         raise RecordError(f"record ends at {t[-1] * 1e6:.6g} us, "
                           f"before t_stop {t_stop * 1e6:.6g} us")
 
     # WINDOW
-    # The window is the last whole number of input cycles in WINDOW, so harmonics fall out of the fit.
-    cycles = math.floor(WINDOW * fin * (1 + 1e-9))
+    # The window is the last whole number of input cycles in t_window, so harmonics fall out of the
+    # fit.
+    if not 0 < window < t_stop:
+        raise RecordError(f"t_window {window * 1e6:.6g} us does not fit in the record of "
+                          f"{t_stop * 1e6:.6g} us")
+    cycles = math.floor(window * fin * (1 + 1e-9))
     start = t[-1] - cycles / fin
     if t[0] > start:
         raise RecordError(f"record spans {(t[-1] - t[0]) * 1e6:.6g} us, shorter than the window")

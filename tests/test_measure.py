@@ -193,7 +193,7 @@ def test_amplitude_error_of_dead_output_is_infinite():
 
 IRR_NAMES = ["time", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "vctrl", "na_p", "na_n", "idd",
              "iprobe"]
-IRR_TIMES = {"t_pd": 2e-6, "t_hold": 12e-6, "t_stop": 180e-6}
+IRR_TIMES = {"t_pd": 2e-6, "t_hold": 12e-6, "t_window": 20e-6, "t_stop": 180e-6}
 SETTLE_NAMES = ["time", "v(i_p)", "v(i_n)", "v(q_p)", "v(q_n)", "v(ready)", "vctrl"]
 SETTLE_TIMES = {"t_enable": 1e-6, "t_change1": 73e-6, "t_change2": 145e-6, "t_stop": 217e-6}
 

@@ -53,7 +53,7 @@ Bprobe dprobe 0 i = 1e-5*v(gprobe)*v(dprobe)
 * MEASURE
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.vctrl) v(xdut.xrccr.na_p) v(xdut.xrccr.na_n) i(vdd)
 + i(vprobe)
-.csparam t_pd={t_pd} t_hold={t_hold} t_stop={t_stop}
+.csparam t_pd={t_pd} t_hold={t_hold} t_window={t_window} t_stop={t_stop}
 .tran 5n {t_stop} 0 5n
 .control
 set wr_singlescale
@@ -69,6 +69,7 @@ linearize v(i_p) v(i_n) v(q_p) v(q_n) vctrl na_p na_n idd iprobe
 wrdata irr.dat v(i_p) v(i_n) v(q_p) v(q_n) vctrl na_p na_n idd iprobe
 echo t_pd $&t_pd > irr.par
 echo t_hold $&t_hold >> irr.par
+echo t_window $&t_window >> irr.par
 echo t_stop $&t_stop >> irr.par
 .endc
 .end

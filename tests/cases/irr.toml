@@ -173,6 +173,10 @@ fails = "parse"
 par_drop = ["t_stop"]
 fails = "lacks t_stop"
 
+[window_longer_than_record]
+par = { t_window = 200e-6 }
+fails = "does not fit"
+
 [times_out_of_order]
 par = { t_pd = 20e-6 }
 fails = "out of order"

@@ -14,6 +14,11 @@ Each entry is a failure met while building leiden-iq, with its cause and the fix
 - **The first settle post script handled one range change.** It now measures the enable and both range changes, and range_us is the slower change.
 - **The planted error amplifier fault stopped applying when Cc went from 80 to 76 um a side.** Its patch named the old size in its context. It was written again against the circuit; with it applied, erramp_ac reads 13.7 to 25.8 degrees of phase margin over the five corners.
 - **A time step scaled to 83 points a cycle at every IF moved the ideal network's IRR by 0.4 dB** (tests/cases/ideal_rccr.sp at 0.8 MHz with a 1% gain error and 15 ns steps: 45.6 dB against 46.0 by the formula). It would have cut range A's irr runs to a third of their steps. The irr bench keeps 5 ns at every IF.
+- **The irr post script could not time the strongest loops.** Fitting ln|e| from half to a twentieth of its peak over whole cycles left three cycles at ff_cold, 0.8 MHz, 100 mV, where the loop falls with about 1.5 us, and the post failed the point for every row. The amplitude ratio is read from one-cycle windows that start every quarter cycle.
+- **The time constant read 0.36 us at ff_hot, 2.4 MHz, 20 mV, where the loop decays with about 10 us** (signoff sim irr). The preset there lands within 4% of the lock, so the largest error after hold was the detectors' own transient, and a fit from half of it caught that transient. The figure is now the time the error takes to fall from 1% (or half its peak) to a tenth of that, between its last crossings, which also follows the envelope of a loop that rings.
+- **A 10 ns step gave a wandering I/Q ratio at ff_cold, 2.4 MHz, 100 mV** (irr, 180 us: the window halves 0.113% apart, IRR 49.8 dB, against 50.2 dB and 0.0001% of wander at 5 ns). At 42 points a cycle the integration error of the large-signal network beats with the IF. The step is now 1/(70 fin), at most 10 ns; a 20 ns step had read 49.6 dB where 5 ns read 64.2 dB at ff_hot, 2.4 MHz, 20 mV.
+- **erramp_ac read phase margins of 0 and -1138 degrees at the cold corners.** ngspice's Sparse solver lost the loop gain against the bench's 1e12 H and 1 F loop break (tens of dB of scatter above 1 kHz at ff_cold). KLU solves the same deck cleanly; the noise bench, which KLU cannot run, has no such break.
+- **bias_startup read 2.7 us while the detectors' tails came up after 10.6 to 14.2 us.** The bench measured the current that the bias block sends into the detectors' line, which is constant while the line charges, and it loaded the line with half the detectors' 3840 um2 of gate. At 2 uA the real line takes about 13 us to reach its level, so the detectors were still starting when hold fell, and the loop integrated their transient (29% of amplitude error at ff_hot after hold, against 0.4% from the preset). The bench now carries both detectors' gate and reads the current of a tail unit on the line, and the bias block boosts the line at start-up (Error amplifier and bias).
 
 ## Sequencer
 
@@ -30,6 +35,15 @@ Each entry is a failure met while building leiden-iq, with its cause and the fix
 - **The first hold scheme glitched vctrl by 27 to 100 mV at release.** A 0.5 uA preset had to charge the pair's 5 pF, the preset follower overshot when starved, and switched replica feeds kicked the shared bias node. Hold now ties the output to a full replica of the preset device and the far end of Rz to a replica of the second stage, switched at the gate side with a delayed pull-up, so Cc holds its running charge. The glitch is under 4 mV.
 - **The preset came out at 0.81 V at tt.** The characterisation deck summed the current of two replica devices. The replica is a single device at 2 uA.
 - **startup.sp failed with error lines when a current did not overshoot.** A band-exit measure has nothing to find then. The bench computes the last exit from the 5% band from the vectors.
+- **The tuning map's first loop locked with -1.12% of gain error at tt, 2 MHz, 50 mV.** The tail had become a PTAT 0.15 uA while the second stage kept its fixed 1.5 uA, so n1 sat well away from da and the first stage carried a systematic offset. The second stage now runs at a fixed ratio of density to the load's (below).
+- **The PTAT start-up's weak pMOS (pfet_01v8 w=0.42 l=20) stopped ngspice at ss** with a non-positive Pclm in its model bin. The weak sources are lvt w=0.5 l=20.
+- **The detectors' line boost leaked 0.46 uA at ff_hot once off.** Its switch was an lvt pMOS at l=0.35, which conducts that much with no gate drive at ff_hot. The switch is a regular-Vt pMOS at l=0.5.
+- **The first hold of the map left vctrl moving by 2% at the end of hold and glitched at release.** One copy of the map's nMOS at 0.14 uA held vint against Cc with about 270 kOhm, and n1 followed nz through Rz with 10 pF of second-stage gate. Hold ties vint to four copies at four times the preset current and ties n1 to the second-stage replica as well.
+- **The R noise bench read 0.45 to 0.65% rms against 0.1%** (noise, every corner, with the detector slope at 37 mV per neper). The PTAT core carried 83% of the noise power: above the loop's crossover vint follows the second stage's relative current noise, and the map turns it almost one for one into ln R. Attempts, each run on the noise bench:
+  - A 1 MOhm and 17 pF filter on the second stage's bias took the figure to 0.12 to 0.14%, but its 17 pF, charged by the 0.2 uA PTAT line, took about 60 us to start, and the loop at ff_hot overshot to 1.1 V of vctrl after hold.
+  - Without the second stage's degeneration the stage's 1/gm2 is smaller (0.18 to 0.17%), but the density of the undegenerated stage no longer matched the load, and the offset rose to 0.21 mV; doubling the stage's current with a degenerated stage brought the noise back to 0.15%, since degeneration multiplies the bias noise at vint.
+  - The fix: the second stage runs at 1 uA from a strong-inversion copy of the reference, away from the PTAT core, through two load units with no degeneration, at the density that matches the load's PTAT drop (offset 0.005 to 0.13 mV over the corners, erramp_ac); the map's mirror is 1:1; and vctrl carries 2 pF, since the map's own noise in ln R falls as the square root of that capacitance. With each corner's smallest detector slope the figure is 0.066 to 0.091%.
+- **The error amplifier's Cc returned to n1 no longer fails its phase margin** (erramp_ac on a patched copy: 74 to 82 degrees). With 1 uA in an undegenerated second stage its right-half-plane zero sits near 380 kHz, far above the 25 kHz unity-gain frequency. The planted fault is now a slip of the same kind that the row catches: Cc drawn at 7.6 um a side (-55 to 16 degrees).
 
 ## Level detector
 
@@ -55,6 +69,7 @@ Each entry is a failure met while building leiden-iq, with its cause and the fix
 - **The weakest loop had not settled at the end of the 150 us irr record** (signoff run of the whole project, irr at ss_hot, 2.4 MHz, range B, 20 mV, extracted core: window halves 0.172% apart, 50.1 and 52.8 dB), and loopstep at ss_hot, 1.6 MHz, 20 mV still moved 1.5 mV in the 5 us before its step. The amplitude error there decays with a single time constant of 30 us: fu D / Vov = 57 kHz x 74 mV per neper x 1.39 per V gives a crossover of 5.9 kHz, where the strongest loop (ff_cold, 0.8 MHz) crosses near 65 kHz. Most of the spread is the VCRs' effective overdrive G / (dG / dvctrl), 0.15 V at ff_cold, 0.8 MHz against 0.71 V at ss_hot, 2.4 MHz, where mobility is lowest and the conductance highest; the detector slope spreads 1.4 times and fu 1.6 times. The preset replica, a diode at 2 uA, also started that loop at 0.80 V against a lock point of 1.11 V, 5.6 dB off, because a diode's overdrive goes as 1 / sqrt(mobility) and the VCR's as 1 / mobility. The preset now runs at 3 uA (0.89 V at ss_hot, 0.78 V at ff_cold, whose loop is ten times faster), which brings the 1.6 MHz loopstep to 1.4% overshoot, and the irr record is 180 us: the same point then reads 59.5 dB with the halves agreeing.
 - **With the 3 uA preset, loopstep at ff_hot, 20 mV, was not locked at its step** (CI run: vctrl moved -5.8 mV in range A and -6.0 mV in range B in the 5 us before the step at 50 us). There the preset starts 0.11 V above the lock point at the bottom edge of the range, vctrl first rises for about 6 us after hold falls, and the approach undershoots by 3 mV and creeps back over about 40 us. The step now comes at 80 us, after 68 us of lock; ff_hot then reads 0.88 and 1.17% of overshoot, and the strongest loop (ff_cold) is unchanged at 16.8%.
 - **A tail that tracks the VCR overdrive made the error amplifier's offset follow its output.** An lvt follower of out with 865 kOhm under its source, mirrored twice into the tail, gave tail currents that track Vov within 25% over the corners and should have raised the weakest loop about 2.5 times. But the load mirror's diode, with its 630 kOhm degeneration, moves with the tail, while the second stage's current stayed fixed, so the DC gain at the output fell from 87 to 50 dB (erramp_ac, vout 0.8 V), and irr at ss_hot, 2.4 MHz, 20 mV read 2.99% of gain error, 36.5 dB. Scaling the second stage's current with the same follower fed a current controlled by out back into out, positive feedback stronger than the stage's output conductance: the phase margin read -35 to -37 degrees. The fixed tail stays; the loop's spread is open, and a normalised loop (an exponential map from the integrator to vctrl, or a tail current that tracks Vov folded away from the load) is the next design to try.
+- **The loop normalised by the tuning map still spanned about 7 times by hand** (loop gain table of the README: D from the leveldet bench at each range edge, 36.6 to 143.9 mV per neper, k = 1 / (2 n Ut) of 12 to 22 per V, fu of the first landing's fixed tail). With the fixed tail the weakest loop (ff_hot, 2.4 MHz, 20 mV) would have sat near 16 us at a strongest loop of 65 kHz. The tail is PTAT, so gm1 = ln 8 / (2 R) no longer falls as 1 / Ut, and D at ff_hot, 2.4 MHz, 20 mV is left where it is (the README says how far it would have to rise).
 
 ## Detector matching
 
