@@ -20,7 +20,7 @@ module leiden_iq_model #(
     localparam real A_REF = 0.01;       // detector law reference amplitude, V
     localparam real A_FLOOR = 1e-6;
     localparam real ENVELOPE_HZ = 20e3; // node a amplitude tracker for the large-signal terms
-    localparam int  COUNT = 66;
+    localparam int  COUNT = 73;
 
     // PARAMETERS
     // Arrays indexed by range hold range A at 0 and range B at 1. A file of 'name value' lines,
@@ -40,8 +40,12 @@ module leiden_iq_model #(
     real det_q_d1 [0:1], det_q_d2 [0:1];
     real det_pole1_hz, det_pole2_hz;
     real ea_a0, ea_fu_hz, ea_fz_hz, ea_fp2_hz;           // a negative zero lies in the right half-plane
-    real ea_vos, ea_vlock, ea_vmin, ea_vmax, ea_preset;
-    real filter_hz;
+    real ea_vos, ea_vlock, ea_vmin, ea_vmax;             // vint at the lock and its rails, V
+    real map_i0, map_n_ut;                       // exponential device: A at vint = 0, V
+    real map_ispec, map_vt, map_nr_ut;           // replica: specific current A, V, V
+    real map_c;                                  // on vctrl, F
+    real map_vint_low, map_vint_high;            // window of the law, V
+    real map_preset;                             // vint during hold, V
 
     int given;
 
@@ -94,8 +98,15 @@ module leiden_iq_model #(
         else if (name == "ea_vlock")     ea_vlock = value;
         else if (name == "ea_vmin")      ea_vmin = value;
         else if (name == "ea_vmax")      ea_vmax = value;
-        else if (name == "ea_preset")    ea_preset = value;
-        else if (name == "filter_hz")    filter_hz = value;
+        else if (name == "map_i0")       map_i0 = value;
+        else if (name == "map_n_ut")     map_n_ut = value;
+        else if (name == "map_ispec")    map_ispec = value;
+        else if (name == "map_vt")       map_vt = value;
+        else if (name == "map_nr_ut")    map_nr_ut = value;
+        else if (name == "map_c")        map_c = value;
+        else if (name == "map_vint_low") map_vint_low = value;
+        else if (name == "map_vint_high") map_vint_high = value;
+        else if (name == "map_preset")   map_preset = value;
         else $fatal(1, "unknown model parameter %s", name);
     endtask
 
@@ -145,6 +156,27 @@ module leiden_iq_model #(
         return k * overdrive / (1 + theta * overdrive);
     endfunction
 
+    // TUNING MAP
+    // The exponential device's current I0 exp(vint / n Ut), mirrored 1:2 into the diode-connected
+    // replica, which follows the EKV law I_r = Is ln^2(1 + exp((vctrl - Vt) / (2 nr Ut))). Past
+    // the window of its fit the law holds its value at the nearer edge.
+    function automatic real replica_current(input real v);
+        real clamped;
+        clamped = v < map_vint_low ? map_vint_low : (v > map_vint_high ? map_vint_high : v);
+        return 2 * map_i0 * $exp(clamped / map_n_ut);
+    endfunction
+
+    function automatic real map_law(input real current);
+        return map_vt + 2 * map_nr_ut * $ln($exp($sqrt(current / map_ispec)) - 1);
+    endfunction
+
+    // the replica's gm against the capacitance on vctrl
+    function automatic real map_pole(input real current);
+        real root;
+        root = $sqrt(current / map_ispec);
+        return $sqrt(current * map_ispec) * (1 - $exp(-root)) / map_nr_ut / map_c;
+    endfunction
+
     // DETECTOR LAW
     // output falls with the log of the amplitude, pedestal and offset at A_REF
     function automatic real detector_law(input real amplitude, input real pedestal,
@@ -158,14 +190,16 @@ module leiden_iq_model #(
     real x, x_prev, envelope_ms;
     real lp, hp;
     real ms_i, ms_q, sq_i_prev, sq_q_prev, raw_i, raw_q, raw_i_prev, raw_q_prev;
-    real error, error_prev, ea_state, ea_out, vint, vint_prev;
+    real error, error_prev, ea_state, ea_out, vint;
+    real map_current, map_target, map_target_prev;
     real lp_pole_now, hp_pole_now, lp_gain_now, hp_gain_now;
 
     initial begin
         x_prev = 0; envelope_ms = 0; lp = 0; hp = 0;
         ms_i = 0; ms_q = 0; sq_i_prev = 0; sq_q_prev = 0;
         raw_i_prev = 0; raw_q_prev = 0; det_i = 0; det_q = 0;
-        error_prev = 0; ea_state = 0; ea_out = 0; vint = 0; vint_prev = 0; vctrl = 0;
+        error_prev = 0; ea_state = 0; ea_out = 0; vint = 0; vctrl = 0;
+        map_current = 0; map_target = 0; map_target_prev = 0;
         i_v = 0; q_v = 0;
     end
 
@@ -231,8 +265,8 @@ module leiden_iq_model #(
             ea_state = -ea_vlock;
             ea_out = -ea_vlock;
         end else if (hold) begin
-            vint = ea_preset;
-            ea_state = ea_preset - ea_vlock;
+            vint = map_preset;
+            ea_state = map_preset - ea_vlock;
             ea_out = ea_state;
         end else begin
             previous = ea_state;
@@ -247,9 +281,17 @@ module leiden_iq_model #(
         end
         error_prev = error;
 
-        // VCR GATE FILTER
-        vctrl = lowpass(vctrl, vint, vint_prev, TWO_PI * filter_hz, 1.0);
-        vint_prev = vint;
+        // TUNING MAP
+        // vctrl follows the law through one pole, the replica's gm at the present current
+        if (pd) begin
+            map_target = 0;
+            vctrl = 0;
+        end else begin
+            map_current = replica_current(vint);
+            map_target = map_law(map_current);
+            vctrl = lowpass(vctrl, map_target, map_target_prev, map_pole(map_current), 1.0);
+        end
+        map_target_prev = map_target;
     end
 
 endmodule

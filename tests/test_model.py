@@ -12,6 +12,10 @@ from measure.wrdata import RecordError  # noqa: E402
 
 OMEGA = 2 * math.pi * 2e6
 
+# a map near the typical corner: vctrl 0.79 V at vint 0.43 V
+MAP = {"map_i0": 3.2e-12, "map_n_ut": 0.04, "map_ispec": 1.37e-8, "map_vt": 0.45,
+       "map_nr_ut": 0.0368, "map_c": 1e-12}
+
 
 def typical_parameters(**changes):
     """A parameter set near the typical corner, range B locking near 0.79 V."""
@@ -28,11 +32,16 @@ def typical_parameters(**changes):
         for name in ("lp_pole", "hp_pole", "lp_gain", "hp_gain"):
             params[f"{name}_c0_{suffix}"] = 0.0
             params[f"{name}_c2_{suffix}"] = 0.0
-    params.update(det_pole1_hz=4e5, det_pole2_hz=4.5e5, ea_a0=23000, ea_fu_hz=68e3, ea_fz_hz=-480e3, ea_fp2_hz=1.6e6,
-                  ea_vos=0.0, ea_vlock=0.79, ea_vmin=0.05, ea_vmax=1.7, ea_preset=0.8,
-                  filter_hz=290e3)
+    params.update(det_pole1_hz=3e5, det_pole2_hz=3e5, ea_a0=20000, ea_fu_hz=21e3, ea_fz_hz=-280e3,
+                  ea_fp2_hz=1e8, ea_vos=0.0, ea_vlock=0.43, ea_vmin=0.05, ea_vmax=1.8,
+                  map_preset=0.431, map_vint_low=0.39, map_vint_high=0.46, **MAP)
     params.update(changes)
     return params
+
+
+def map_vctrl(vint):
+    current = model.replica_current(vint, MAP["map_i0"], MAP["map_n_ut"])
+    return float(model.replica_vctrl(current, MAP["map_ispec"], MAP["map_vt"], MAP["map_nr_ut"]))
 
 
 # SECTION FITS
@@ -60,7 +69,7 @@ def test_vcr_law_returns_known_constants():
 
 
 def test_detector_fit_returns_a_known_slope():
-    amplitudes = np.array([0.009, 0.0099, 0.045, 0.0495])
+    amplitudes = np.array([0.009, 0.0099, 0.045])
     u = np.log(amplitudes / model.A_REF)
     outputs = 0.76 - 0.105 * u - 0.012 * u ** 2
     assert model.fit_detector(amplitudes, outputs) == pytest.approx((0.76, 0.105, 0.012), rel=1e-9)
@@ -68,51 +77,205 @@ def test_detector_fit_returns_a_known_slope():
 
 def test_detector_law_is_exact_at_the_row_amplitude():
     # a law that is not quadratic in u over the span still passes through the row's points
-    amplitudes = np.array([0.009, 0.0099, 0.045, 0.0495])
+    amplitudes = np.array([0.009, 0.009 / 1.1, 0.045])
     outputs = 0.76 - 0.044 * np.log(amplitudes / 0.009) - 0.02 * np.log(amplitudes / 0.009) ** 3
     pedestal, d1, d2 = model.fit_detector(amplitudes, outputs)
-    u = np.log(amplitudes[:2] / model.A_REF)
-    assert pedestal - d1 * u - d2 * u ** 2 == pytest.approx(outputs[:2], abs=1e-12)
+    u = np.log(amplitudes / model.A_REF)
+    assert pedestal - d1 * u - d2 * u ** 2 == pytest.approx(outputs, abs=1e-12)
+
+
+def test_detector_law_from_two_points_is_a_line():
+    amplitudes = np.array([0.009, 0.009 / 1.1])
+    outputs = np.array([0.76, 0.7695])
+    pedestal, d1, d2 = model.fit_detector(amplitudes, outputs)
+    assert d2 == 0
+    assert d1 == pytest.approx(0.0095 / math.log(1.1), rel=1e-12)
+    assert pedestal - d1 * math.log(0.9) == pytest.approx(0.76, abs=1e-12)
 
 
 def test_erramp_fit_returns_known_gain_and_zero():
-    f = np.logspace(-3, 7, 201)
-    h = model.erramp_response(f, 23000, 68e3, -480e3, 1.6e6)
-    filtered = 1 / (1 + 1j * f / 290e3)
-    table = np.column_stack([f, h.real, h.imag, filtered.real, filtered.imag])
-    a0, fu, fz, fp2, filter_hz = model.fit_erramp(table)
-    assert (a0, fu, fz, fp2) == pytest.approx((23000, 68e3, -480e3, 1.6e6), rel=1e-4)
-    assert filter_hz == pytest.approx(290e3, rel=1e-6)
+    f = np.logspace(-3, 7, 101)
+    h = model.erramp_response(f, 20000, 21e3, -280e3, 1.6e6)
+    table = np.column_stack([f, h.real, h.imag])
+    assert model.fit_erramp(table) == pytest.approx((20000, 21e3, -280e3, 1.6e6), rel=1e-3)
+
+
+# SETTLING
+
+def test_settled_response_extrapolates_one_exponential():
+    final = np.array([0.7 - 0.3j, 0.9 + 0.05j])
+    drift = np.array([2e-3 + 1e-3j, -5e-4j])
+    windows = [final + drift * 0.75 ** k for k in range(3)]
+    assert model.settled_response(*windows) == pytest.approx(final, abs=1e-12)
+
+
+def test_settled_response_keeps_a_settled_window():
+    final = np.array([0.7 - 0.3j])
+    assert model.settled_response(final, final, final) == pytest.approx(final)
+
+
+@pytest.mark.parametrize("ratio", [1.2, -0.5, 0.95], ids=["growing", "ringing", "too slow"])
+def test_settled_response_refuses_what_is_not_one_decay(ratio):
+    final = np.array([0.7 - 0.3j])
+    windows = [final + 1e-3 * ratio ** k for k in range(3)]
+    with pytest.raises(RecordError):
+        model.settled_response(*windows)
+
+
+def test_detector_pole_returns_a_known_double_pole():
+    t = np.arange(0, 16.5e-6, 5e-9)
+    response = np.zeros_like(t)
+    after = t >= model.STEP_S
+    response[after] = model.ramp_response(3e5, t[after] - model.STEP_S)
+    ripple = 2e-4 * np.sin(2 * math.pi * 4e6 * t)
+    record = {"time": t, "deti": 0.78 - 0.01 * response + ripple,
+              "detq": 0.78 - 0.01 * response - ripple}
+    last = (14.5e-6, 16.5e-6)
+    pole = model.detector_pole(record, 2e6, model.STEP_S, last[0], model.BEFORE_S, last)
+    assert pole == pytest.approx(3e5, rel=0.02)
+
+
+# TUNING MAP
+
+def synthetic_sweep(vint):
+    current = model.replica_current(vint, MAP["map_i0"], MAP["map_n_ut"])
+    return vint, model.replica_vctrl(current, MAP["map_ispec"], MAP["map_vt"], MAP["map_nr_ut"]), current
+
+
+def test_map_law_returns_a_known_exponential_and_square_law():
+    # in strong inversion the replica's law is a square law, whose slope and threshold return
+    law = model.fit_map_law(*synthetic_sweep(np.arange(0.39, 0.46, 0.005)))
+    for name in ("map_i0", "map_n_ut", "map_vt"):
+        assert law[name] == pytest.approx(MAP[name], rel=0.01)
+    slope = math.sqrt(law["map_ispec"]) / (2 * law["map_nr_ut"])
+    assert slope == pytest.approx(math.sqrt(MAP["map_ispec"]) / (2 * MAP["map_nr_ut"]), rel=0.01)
+
+
+def test_map_law_returns_a_known_ekv_law():
+    # down to moderate inversion every constant of the EKV law returns
+    law = model.fit_map_law(*synthetic_sweep(np.arange(0.25, 0.40, 0.005)))
+    for name in ("map_i0", "map_n_ut", "map_ispec", "map_vt", "map_nr_ut"):
+        assert law[name] == pytest.approx(MAP[name], rel=0.01)
+
+
+def test_replica_gm_is_the_slope_of_its_law():
+    current = np.array([1e-8, 3e-7])
+    step = 1e-4 * current
+    slope = step / (model.replica_vctrl(current + step / 2, MAP["map_ispec"], MAP["map_vt"],
+                                        MAP["map_nr_ut"])
+                    - model.replica_vctrl(current - step / 2, MAP["map_ispec"], MAP["map_vt"],
+                                          MAP["map_nr_ut"]))
+    gm = model.replica_gm(current, MAP["map_ispec"], MAP["map_nr_ut"])
+    assert gm == pytest.approx(slope, rel=1e-6)
+
+
+def test_map_law_refuses_a_sweep_that_is_not_monotonic():
+    vint, vctrl, current = synthetic_sweep(np.arange(0.39, 0.46, 0.005))
+    vctrl[6], vctrl[7] = vctrl[7], vctrl[6]
+    with pytest.raises(RecordError):
+        model.fit_map_law(vint, vctrl, current)
+
+
+def test_map_law_refuses_a_current_off_the_law():
+    vint, vctrl, current = synthetic_sweep(np.arange(0.39, 0.46, 0.005))
+    current = current * (1 + 40 * (vint - 0.425) ** 2)  # 5% high at both ends
+    with pytest.raises(RecordError):
+        model.fit_map_law(vint, vctrl, current)
+
+
+def map_sweep_text():
+    vint, vctrl, current = synthetic_sweep(np.arange(0.3, 0.55, 0.005))
+    rows = "".join(f" {a:.6e} {b:.9e} {c:.9e}\n" for a, b, c in zip(vint, vctrl, current))
+    return " v-sweep vctrl replica\n" + rows
+
+
+def test_map_sweep_reads_every_row(tmp_path):
+    path = tmp_path / "map_dc.txt"
+    path.write_text(map_sweep_text())
+    sweep = model.read_map_sweep(path)
+    inside, low, high = model.map_window(sweep, 0.7, 0.9)
+    assert map_vctrl(low) == pytest.approx(0.7, abs=2e-3)
+    assert map_vctrl(high) == pytest.approx(0.9, abs=2e-3)
+    assert np.all((inside[:, 1] >= 0.7) & (inside[:, 1] <= 0.9))
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text.replace("e-07", "e-O7", 1),
+    lambda text: text.replace(" replica", "", 1),
+    lambda text: text.replace("\n", " nan\n", 3),
+    lambda text: "\n".join(text.splitlines()[:5]),
+], ids=["bad number", "column missing", "extra field", "short"])
+def test_garbled_map_sweep_fails(tmp_path, garble):
+    path = tmp_path / "map_dc.txt"
+    path.write_text(garble(map_sweep_text()))
+    with pytest.raises(RecordError):
+        model.read_map_sweep(path)
+
+
+def test_map_window_outside_the_sweep_fails(tmp_path):
+    path = tmp_path / "map_dc.txt"
+    path.write_text(map_sweep_text())
+    with pytest.raises(RecordError):
+        model.map_window(model.read_map_sweep(path), 0.4, 0.9)
+
+
+# IRR DECK TIME STEP
+
+@pytest.mark.parametrize("line, step", [
+    (".tran 5n {t_stop} 0 5n", 5e-9),
+    (".tran 10n 200u", 10e-9),
+    (".param t_step=2.5n\n.tran {t_step} {t_stop} 0 {t_step}", 2.5e-9),
+])
+def test_irr_time_step(line, step):
+    assert model.irr_time_step(f"title\n.param t_stop=180u\n{line}\n.end\n") == pytest.approx(step)
+
+
+@pytest.mark.parametrize("line", [".tran {2*t_step} 100u", ".tran 1u 100u", ""],
+                         ids=["expression", "coarse", "missing"])
+def test_irr_time_step_that_cannot_be_read_fails(line):
+    with pytest.raises(RecordError):
+        model.irr_time_step(f"title\n.param t_step=5n\n{line}\n.end\n")
+
+
+def test_irr_deck_time_step_reads():
+    assert 0 < model.irr_time_step(model.IRR_DECK.read_text()) <= 50e-9
 
 
 # GARBLED SIMULATOR OUTPUT
 
-AC_ROW = "vctrl {v}\nlp_re = 0.9\nlp_im = -0.3\nhp_re = 0.1\nhp_im = 0.3\nratio = {r}\n"
+AC_ROW = ("range 1 vctrl {v}\nlp_re = 0.9\nlp_im = -0.3\nhp_re = 0.1\nhp_im = 0.3\nratio = {r}\n"
+          "k_in = 0.73\nfollower_i = 0.95\nfollower_q = 0.95\n")
 
 
 def ac_output():
-    return "".join(AC_ROW.format(v=v, r=2 - v) for v in model.VCTRL_GRID)
+    return "".join(AC_ROW.format(v=v, r=2 - v) for v in model.FINE_GRID)
 
 
 def test_ac_sweep_reads_every_row():
-    assert len(model.parse_ac_sweep(ac_output())) == len(model.VCTRL_GRID)
+    assert len(model.parse_ac_sweep(ac_output(), 1, model.FINE_GRID)) == len(model.FINE_GRID)
+
+
+def test_ac_sweep_of_the_other_range_is_missing():
+    with pytest.raises(RecordError):
+        model.parse_ac_sweep(ac_output(), 0, model.COARSE_GRID)
 
 
 @pytest.mark.parametrize("garble", [
     lambda text: text.replace("hp_im = 0.3", "hp_im = 0.3.1", 1),
     lambda text: text.replace("ratio = ", "ratio = nan", 1),
-    lambda text: text.rsplit("vctrl", 1)[0],
+    lambda text: text.rsplit("range", 1)[0],
     lambda text: text.replace("lp_re = 0.9\n", "", 1),
-], ids=["bad number", "nan", "last row missing", "value missing"])
+    lambda text: text.replace("follower_q = 0.95\n", "", 1),
+], ids=["bad number", "nan", "last row missing", "value missing", "follower missing"])
 def test_garbled_ac_sweep_fails(garble):
     with pytest.raises(RecordError):
-        model.parse_ac_sweep(garble(ac_output()))
+        model.parse_ac_sweep(garble(ac_output()), 1, model.FINE_GRID)
 
 
 def test_garbled_erramp_table_fails(tmp_path):
-    rows = "".join(f" {1e3 * (k + 1)} 100 -5 1 0\n" for k in range(30))
+    rows = "".join(f" {1e3 * (k + 1)} 100 -5\n" for k in range(30))
     path = tmp_path / "erramp_ac.txt"
-    path.write_text("frequency h_re h_im f_re f_im\n" + rows.replace(" 100 ", " 1O0 ", 1))
+    path.write_text("frequency h_re h_im\n" + rows.replace(" 100 ", " 1O0 ", 1))
     with pytest.raises(RecordError):
         model.read_ac_table(path)
 
@@ -144,25 +307,41 @@ def run_model(tmp_path, params, **plusargs):
 def test_equal_poles_give_quadrature(tmp_path):
     # hold stays high, so vctrl sits at the preset and both sections share one fixed pole
     result, values = run_model(tmp_path, typical_parameters(), fin=2e6, vin=0.02, range=1,
-                               t_hold=1)
+                               t_hold=1, t_stop=60e-6)
     assert result.returncode == 0, result.stdout + result.stderr
     figures = {name: float(value) for name, value in values}
     assert abs(figures["phase_error_deg"]) < 0.005
 
 
+def test_hold_puts_vctrl_on_the_map_at_its_preset(tmp_path):
+    result, values = run_model(tmp_path, typical_parameters(), fin=2e6, vin=0.02, range=1,
+                               t_hold=1, t_stop=30e-6)
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = {name: float(value) for name, value in values}
+    assert figures["vctrl_v"] == pytest.approx(map_vctrl(0.431), abs=1e-6)
+
+
+def test_power_down_holds_vctrl_at_zero(tmp_path):
+    result, values = run_model(tmp_path, typical_parameters(), fin=2e6, vin=0.02, range=1,
+                               t_pd=1, t_hold=2, t_stop=30e-6)
+    figures = {name: value for name, value in values}
+    assert float(figures["vctrl_v"]) == 0
+
+
 def test_unequal_poles_read_their_phase_error(tmp_path):
     # an HP pole 1% above the LP pole puts HP about 0.28 degrees ahead at equal amplitude
     params = typical_parameters(hp_k_b=3.6e7 * 1.01)
-    result, values = run_model(tmp_path, params, fin=2e6, vin=0.02, range=1)
+    result, values = run_model(tmp_path, params, fin=2e6, vin=0.02, range=1, t_stop=100e-6)
     assert result.returncode == 0, result.stdout + result.stderr
     figures = {name: float(value) for name, value in values}
     assert figures["phase_error_deg"] == pytest.approx(0.285, abs=0.03)
     assert abs(figures["gain_error_pct"]) < 0.02
 
 
-def test_missing_parameter_stops_the_model(tmp_path):
+@pytest.mark.parametrize("name", ["ea_fz_hz", "map_c", "map_vint_high"])
+def test_missing_parameter_stops_the_model(tmp_path, name):
     params = typical_parameters()
-    del params["ea_fz_hz"]
+    del params[name]
     result, values = run_model(tmp_path, params, fin=2e6, vin=0.02, range=1)
     assert result.returncode != 0 or "FATAL" in result.stdout.upper()
     assert not any(name == "irr_db" for name, _ in values)

@@ -247,20 +247,49 @@ input coupling factor, the LP and HP sections (bilinear, so that equal poles giv
 degrees at any step), each with its own VCR law against vctrl, the followers' gains, the two
 detectors (mean square through their first pole, a log law with slope, pedestal and offset, and
 their second pole), the error amplifier (DC gain, unity-gain frequency, a zero and a second pole,
-output rails, hold preset and power-down) and the gate filter. It fits sines at the IF to its own
-settled outputs as measure/ does for the transistors.
+output rails and power-down) and the tuning map. The map's law is that of its devices. The
+exponential device carries I0 exp(vint / n Ut), the mirror puts twice that into the replica, and
+the diode-connected replica follows the EKV law I_r = Is ln^2(1 + exp((vctrl - Vt) / (2 nr Ut))),
+which sets vctrl. vctrl follows through one pole at the replica's gm over the capacitance on
+vctrl, so the pole moves with the operating point. Past the window of its fit the law holds its
+value at the nearer edge. Hold sets vint to the map's preset level, and power-down sets vint and
+vctrl to 0. The model fits sines at the IF to its own settled outputs as measure/ does for the
+transistors.
 
 The model bench (`python3 -m measure.model`, bench model) takes every parameter from block
-simulations at the corner that signoff sets: an AC sweep of the network with its real followers
-and detectors at 21 control voltages in each range gives each branch's VCR law, transients of the
-same front end at the lock, at the row's amplitude and at the other end of the amplitude range,
-scale the sections to the network's large-signal response and give each detector's law, and the
-error amplifier's loop gain and operating points give the rest. The bench then runs the model at
-the range centre and the row's amplitude, simulates the transistor irr bench at the same point,
-and prints both IRRs and their difference (model_agreement), and the model's lowest IRR over range
-B at 1.6, 2.0 and 2.4 MHz and 20, 50 and 100 mV (model_irr_range_b, stretch). The parameters of
-one run are in model.params of its folder; `make model-params` copies the typical fit into
-tests/cases/model_tt.params for the logic bench.
+simulations at the corner that signoff sets:
+
+- An AC sweep of the network with its real followers and detectors at 11 control voltages in
+  each range (21 in range B where the sweep runs) gives each branch's VCR law and the lock.
+- A DC sweep of the tuning map on eight VCR gates, with the bias block, gives the exponential and
+  the replica's law over a window that spans the lock points at both ranges' edges and the preset
+  with 50 mV of vctrl to spare. The map's vint at the lock, and the phase of vctrl over vint there
+  at 30 kHz, give the capacitance on vctrl.
+- One transient of the same front end, with the map holding vctrl at the lock, scales the row
+  range's sections to the network's large-signal response and gives each detector's law and pole.
+  Its input rises over 2 us to the row's amplitude over 1.1 and then over 2 us to the row's
+  amplitude, and where the sweep runs on to the other end of the amplitude range. The network's
+  response is extrapolated from three windows after each ramp, and the detectors are read in the
+  last of them.
+- The other range takes its sections, input factor and followers from the AC law alone, with the
+  row's detector law.
+- The error amplifier, biased from the bias block's PTAT line and loaded by the map and the VCR
+  gates, gives its loop gain up to 160 kHz, its offset and its rails, and with the map in hold the
+  preset level of vint.
+
+The map holds vctrl in the transient because an ideal source there would short the signal that
+the VCR gates couple onto vctrl, and that signal moves the detectors' difference by about 20 uV
+(failures log, Model). The front-end transient takes the time step of the irr bench's .tran
+line. The bench then
+simulates the transistor irr bench at the range centre and the row's amplitude, runs the model
+over the same record (t_pd, t_hold and t_stop from its irr.par), and prints both IRRs and their
+difference (model_agreement). At tt in range B, the run that the stretch row reads, it also runs
+the model at 1.6, 2.0 and 2.4 MHz and 20, 50 and 100 mV, writes sweep.csv (which doc/plots.py
+reads) and prints the lowest IRR (model_irr_range_b). Each run prints the CPU time of the fit, of
+the transistor irr run and of the model runs. The parameters of one run are in model.params of
+its folder. `make model-params` runs the bench at tt in both ranges and writes
+tests/cases/model_tt.params for the logic bench, with the range A lines from the range A run and
+the others from the range B run.
 
 ### Logic bench
 

@@ -100,6 +100,11 @@ The figures of the first two attempts come from a detector pair at equal inputs 
 - **Two real poles did not follow the detectors' amplitude step** (ff_hot: 12% past the final value 2.5 us after the step). The fit is held to 25% of the step, and only the model's loop dynamics use these poles.
 - **The VCR law missed the AC poles by 5% at ff_cold, range A**, where 0.2 V under the lock (0.667 V) reaches the VCRs' threshold. The law is fitted within 0.15 V of the lock.
 - **The error amplifier's AC response is no integrator with a left-half-plane zero** (model bench, tt): above 60 kHz its phase falls to -128 degrees at 316 kHz while its gain levels off, so the fit reads a right-half-plane zero near 480 kHz and a second pole near 1.6 MHz. This is the behaviour of case 15 of the design review, which the loop step figures already carry.
+- **With the tuning map in the loop the error amplifier's phase falls faster than one zero and one pole follow** (model bench, tt: -106 degrees at 100 kHz, -166 degrees at 316 kHz, and past -270 degrees near 1 MHz while the gain stays near 0.1). Fitted up to 1 MHz, the form leaves a residual of 0.82 (neper or radian) at best. It is fitted up to 160 kHz, past the strongest loop's crossover, and reads -95.1 degrees at 25 kHz against -92.4.
+- **Sine fits over windows in which node a's DC still drifts leaked the drift into the amplitudes** (model bench, tt, range A, 20 mV: the I/Q amplitude ratio swung by 4.6e-4 between 2 us windows half a cycle apart, and the detectors' law with it by 25 uV). The fits of the front-end record carry a ramp beside the offset, which leaves 1.2e-5, and the network's response then settles within 1e-5 in 2 us.
+- **A sudden 10% step of the input set the two detectors ringing apart** (model bench, tt, range B: their difference, corrected for the I/Q amplitude ratio, swung from +19 to -27 uV over the 6 us after the step). The step lands on I and Q at phases 90 degrees apart. Raised-cosine ramps of 2 us leave the difference within 0.3 uV from 4.5 us after the ramp.
+- **The front end's detectors did not read as in the closed loop** (tt, range B, 20 mV). Held at the transistors' lock by an ideal source on vctrl (0.78827 V), the open front end read det_i - det_q = +15.9 uV at ln(A_Q/A_I) = -4.2e-5, steady from 15 to 57 us, where the irr bench, with probes on the detectors' outputs, read -8.8 uV at -6.9e-5. The detectors' slope (0.105 V per neper) cannot join the two. The bias block in place of the ideal currents, and the error amplifier and the map in place of the input-pair load, each moved the open figure by about 1 uV. The ideal source was the cause: it shorts the signal that the VCR gates couple onto vctrl, 0.036 mV at the IF in the closed loop, which moves R at the IF. With the map holding vctrl from a fixed vint, the open front end reads -7.0 uV at -5.9e-5, within 1 uV of the closed loop once both are taken to equal amplitudes, and the model's gain error at tt, range B went from -0.031% to -0.013% against the transistors' -0.007%. The front-end transient now runs with the map on vctrl.
+- **The model's 2f ripple on vctrl runs in antiphase with the transistors'** (tt, range A, 20 mV: 0.100 mV at -66 degrees against 0.086 mV at +92 degrees). The detectors' ripple agrees within 18 degrees, but the error amplifier's fit and the map's one pole give about -250 degrees at 2 MHz where the blocks' AC reads about -430. The ripple moves the transistors' phase error by -0.0075 degrees from the open front end's (-0.0673 against -0.0598), and the model's by +0.0072 (-0.0518, and -0.0590 with its second detector pole moved to 20 kHz), which leaves 2.2 dB between model and transistors there. Range B, at 4 MHz, is far less affected.
 
 ## Digital flow
 
