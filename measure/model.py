@@ -66,6 +66,8 @@ MAP_MARGIN = 0.05               # V of vctrl past the lock points and the preset
 MAP_POLE_HZ = 30e3              # read the map's phase near the loop's crossover
 MAP_TOLERANCE = 0.02            # of the replica current, over the window
 ERRAMP_FIT_HZ = 160e3
+EXCESS_BAND_HZ = (1.5e6, 5e6)   # 2f of both ranges' edges
+EXCESS_TOLERANCE = 0.5          # rad
 
 # FRONT END
 # The network as the top level builds it, with the followers on one reference diode at 1 uA, the
@@ -215,6 +217,12 @@ print pole_vctrl
 ac lin 1 {pole_freq} {pole_freq}
 let phase = cph(v(vctrl))
 print phase
+ac dec 10 10k 10meg
+set wr_singlescale
+set wr_vecnames
+let h_re = real(v(vctrl))
+let h_im = imag(v(vctrl))
+wrdata map_ac.txt h_re h_im
 .endc
 .end
 """
@@ -769,6 +777,42 @@ def read_ac_table(path):
     return np.array(rows)
 
 
+def allpass_response(f, fa):
+    s = 2j * math.pi * np.asarray(f)
+    return (1 - s / (2 * math.pi * fa)) / (1 + s / (2 * math.pi * fa))
+
+
+def fit_excess_phase(erramp_table, map_table, fit, map_pole_hz):
+    """Corner of two all-pass sections that give the path from the detectors to vctrl its phase
+    at 2f.
+
+    Above the fit's band the error amplifier's phase keeps falling, to -324 degrees at 2 MHz
+    (tt), and the map's mirror node adds 32 degrees there to its one pole. The detectors' 2f
+    ripple reaches vctrl through both, and its phase there sets the error it leaves on I and Q, so
+    the sections take both up over EXCESS_BAND_HZ. They add about 3 degrees of lag at 25 kHz.
+    """
+    f, h = erramp_table[:, 0], erramp_table[:, 1] + 1j * erramp_table[:, 2]
+    fm, m = map_table[:, 0], map_table[:, 1] + 1j * map_table[:, 2]
+    use = (f >= EXCESS_BAND_HZ[0]) & (f <= EXCESS_BAND_HZ[1])
+    if np.count_nonzero(use) < 4 or fm[0] > 0.1 * map_pole_hz or fm[-1] < EXCESS_BAND_HZ[1]:
+        raise RecordError("the AC sweeps do not span the 2f band and the map's pole")
+    dc = m[0] * (1 + 1j * fm[0] / map_pole_hz)
+    excess = np.interp(np.log(f[use]), np.log(fm), np.unwrap(np.angle(m / dc * (1 + 1j * fm / map_pole_hz))))
+    target = np.angle(h[use]) + excess
+    base = np.angle(erramp_response(f[use], *fit))
+
+    def residual(p):
+        phase = base + 2 * np.angle(allpass_response(f[use], 10 ** p[0]))
+        return np.angle(np.exp(1j * (phase - target)))
+
+    best = min((optimize.least_squares(residual, [start], bounds=([4], [9]))
+                for start in (5.5, 6, 6.5, 7)), key=lambda r: r.cost)
+    if not best.success or np.max(np.abs(best.fun)) > EXCESS_TOLERANCE:
+        raise RecordError(f"two all-pass sections miss the phase at 2f by "
+                          f"{np.degrees(np.max(np.abs(best.fun))):.3g} degrees")
+    return float(10 ** best.x[0])
+
+
 # MODEL RUN
 
 def run_model(folder, params, fin, vin, range_index, times, wave=None):
@@ -946,8 +990,12 @@ def fit_parameters(folder, header, netlist, range_index, vin, vdd, sweep):
         header=header, netlist=netlist, load=load, vcm=f"{vcm:.9g}", shift=f"{vint_lock - vcm:.9g}",
         shift_high=f"{vint_lock + 0.02 - vcm:.9g}"))
     offsets = figures(loop, ("vos", "vos_high"))
-    a0, fu, fz, fp2 = fit_erramp(read_ac_table(folder / "erramp_ac.txt"))
-    params.update(ea_a0=a0, ea_fu_hz=fu, ea_fz_hz=fz, ea_fp2_hz=fp2, ea_vos=offsets["vos"][-1],
+    erramp_table = read_ac_table(folder / "erramp_ac.txt")
+    a0, fu, fz, fp2 = fit_erramp(erramp_table)
+    fa = fit_excess_phase(erramp_table, read_ac_table(folder / "map_ac.txt"), (a0, fu, fz, fp2),
+                          pole_hz)
+    params.update(ea_a0=a0, ea_fu_hz=fu, ea_fz_hz=fz, ea_fp2_hz=fp2, ea_fa_hz=fa,
+                  ea_vos=offsets["vos"][-1],
                   ea_vlock=vint_lock, ea_vmin=levels["rail_low"][-1],
                   ea_vmax=levels["rail_high"][-1])
     notes["ea_a0_dc"] = 0.02 / (offsets["vos_high"][-1] - offsets["vos"][-1])

@@ -20,7 +20,7 @@ module leiden_iq_model #(
     localparam real A_REF = 0.01;       // detector law reference amplitude, V
     localparam real A_FLOOR = 1e-6;
     localparam real ENVELOPE_HZ = 20e3; // node a amplitude tracker for the large-signal terms
-    localparam int  COUNT = 73;
+    localparam int  COUNT = 74;
 
     // PARAMETERS
     // Arrays indexed by range hold range A at 0 and range B at 1. A file of 'name value' lines,
@@ -40,6 +40,7 @@ module leiden_iq_model #(
     real det_q_d1 [0:1], det_q_d2 [0:1];
     real det_pole1_hz, det_pole2_hz;
     real ea_a0, ea_fu_hz, ea_fz_hz, ea_fp2_hz;           // a negative zero lies in the right half-plane
+    real ea_fa_hz;                               // two all-pass sections, for the phase at 2f
     real ea_vos, ea_vlock, ea_vmin, ea_vmax;             // vint at the lock and its rails, V
     real map_i0, map_n_ut;                       // exponential device: A at vint = 0, V
     real map_ispec, map_vt, map_nr_ut;           // replica: specific current A, V, V
@@ -94,6 +95,7 @@ module leiden_iq_model #(
         else if (name == "ea_fu_hz")     ea_fu_hz = value;
         else if (name == "ea_fz_hz")     ea_fz_hz = value;
         else if (name == "ea_fp2_hz")    ea_fp2_hz = value;
+        else if (name == "ea_fa_hz")     ea_fa_hz = value;
         else if (name == "ea_vos")       ea_vos = value;
         else if (name == "ea_vlock")     ea_vlock = value;
         else if (name == "ea_vmin")      ea_vmin = value;
@@ -138,6 +140,14 @@ module leiden_iq_model #(
         real alpha;
         alpha = pole * T / 2;
         return ((1 - alpha) * previous + alpha * gain * (x + x_previous)) / (1 + alpha);
+    endfunction
+
+    // (1 - s/w) / (1 + s/w)
+    function automatic real allpass(input real previous, input real x, input real x_previous,
+                                    input real pole);
+        real k;
+        k = 2 / (pole * T);
+        return ((1 - k) * x + (1 + k) * x_previous - (1 - k) * previous) / (1 + k);
     endfunction
 
     function automatic real highpass(input real previous, input real x, input real x_previous,
@@ -190,7 +200,7 @@ module leiden_iq_model #(
     real x, x_prev, envelope_ms;
     real lp, hp;
     real ms_i, ms_q, sq_i_prev, sq_q_prev, raw_i, raw_q, raw_i_prev, raw_q_prev;
-    real error, error_prev, ea_state, ea_out, vint;
+    real error, error_prev, ea_state, ea_out, ea_out_prev, ea_pass1, ea_pass1_prev, ea_pass, vint;
     real map_current, map_target, map_target_prev;
     real lp_pole_now, hp_pole_now, lp_gain_now, hp_gain_now;
 
@@ -198,7 +208,8 @@ module leiden_iq_model #(
         x_prev = 0; envelope_ms = 0; lp = 0; hp = 0;
         ms_i = 0; ms_q = 0; sq_i_prev = 0; sq_q_prev = 0;
         raw_i_prev = 0; raw_q_prev = 0; det_i = 0; det_q = 0;
-        error_prev = 0; ea_state = 0; ea_out = 0; vint = 0; vctrl = 0;
+        error_prev = 0; ea_state = 0; ea_out = 0; ea_out_prev = 0; vint = 0; vctrl = 0;
+        ea_pass1 = 0; ea_pass1_prev = 0; ea_pass = 0;
         map_current = 0; map_target = 0; map_target_prev = 0;
         i_v = 0; q_v = 0;
     end
@@ -251,8 +262,10 @@ module leiden_iq_model #(
         raw_q_prev = raw_q;
 
         // ERROR AMPLIFIER
-        // A0 (1 + s/wz) / ((1 + s A0/wu) (1 + s/wp2)) about the lock level, bilinear. Both states
-        // are clamped with the output, as the amplifier's own stages saturate.
+        // A0 (1 + s/wz) / ((1 + s A0/wu) (1 + s/wp2)) about the lock level, bilinear, then two
+        // all-pass sections that carry the phase of the path to vctrl past the fit's band, at the
+        // detectors' 2f ripple. Every state is clamped with the output, as the amplifier's own
+        // stages saturate.
         error = det_i - det_q - ea_vos;
         kz = 2 / (T * TWO_PI * ea_fz_hz);
         kp = 2 / (T * TWO_PI * ea_fu_hz / ea_a0);
@@ -264,22 +277,32 @@ module leiden_iq_model #(
             vint = 0;
             ea_state = -ea_vlock;
             ea_out = -ea_vlock;
+            ea_pass1 = ea_out;
+            ea_pass = ea_out;
         end else if (hold) begin
             vint = map_preset;
             ea_state = map_preset - ea_vlock;
             ea_out = ea_state;
+            ea_pass1 = ea_out;
+            ea_pass = ea_out;
         end else begin
             previous = ea_state;
             ea_state = (b0 * error + b1 * error_prev - a1 * ea_state) / a0;
             ea_out = lowpass(ea_out, ea_state, previous, TWO_PI * ea_fp2_hz, 1.0);
-            vint = ea_vlock + ea_out;
+            ea_pass1 = allpass(ea_pass1, ea_out, ea_out_prev, TWO_PI * ea_fa_hz);
+            ea_pass = allpass(ea_pass, ea_pass1, ea_pass1_prev, TWO_PI * ea_fa_hz);
+            vint = ea_vlock + ea_pass;
             if (vint > ea_vmax || vint < ea_vmin) begin
                 vint = vint > ea_vmax ? ea_vmax : ea_vmin;
-                ea_out = vint - ea_vlock;
-                ea_state = ea_out;
+                ea_pass = vint - ea_vlock;
+                ea_pass1 = ea_pass;
+                ea_out = ea_pass;
+                ea_state = ea_pass;
             end
         end
         error_prev = error;
+        ea_out_prev = ea_out;
+        ea_pass1_prev = ea_pass1;
 
         // TUNING MAP
         // vctrl follows the law through one pole, the replica's gm at the present current

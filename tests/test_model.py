@@ -33,7 +33,7 @@ def typical_parameters(**changes):
             params[f"{name}_c0_{suffix}"] = 0.0
             params[f"{name}_c2_{suffix}"] = 0.0
     params.update(det_pole1_hz=3e5, det_pole2_hz=3e5, ea_a0=20000, ea_fu_hz=21e3, ea_fz_hz=-280e3,
-                  ea_fp2_hz=1e8, ea_vos=0.0, ea_vlock=0.43, ea_vmin=0.05, ea_vmax=1.8,
+                  ea_fp2_hz=1e8, ea_fa_hz=2e6, ea_vos=0.0, ea_vlock=0.43, ea_vmin=0.05, ea_vmax=1.8,
                   map_preset=0.431, map_vint_low=0.39, map_vint_high=0.46, **MAP)
     params.update(changes)
     return params
@@ -98,6 +98,30 @@ def test_erramp_fit_returns_known_gain_and_zero():
     h = model.erramp_response(f, 20000, 21e3, -280e3, 1.6e6)
     table = np.column_stack([f, h.real, h.imag])
     assert model.fit_erramp(table) == pytest.approx((20000, 21e3, -280e3, 1.6e6), rel=1e-3)
+
+
+def excess_tables(fa):
+    f = np.logspace(-3, 7, 101)
+    fit = (20000, 21e3, -280e3, 1.6e6)
+    h = model.erramp_response(f, *fit) * model.allpass_response(f, fa)
+    fm = np.logspace(4, 7, 31)
+    m = 4.2 / (1 + 1j * fm / 270e3) * model.allpass_response(fm, fa)
+    return (np.column_stack([f, h.real, h.imag]), np.column_stack([fm, m.real, m.imag]), fit)
+
+
+def test_excess_phase_returns_a_known_corner():
+    # an all-pass on each block is two sections on the path
+    erramp, mapped, fit = excess_tables(2e6)
+    assert model.fit_excess_phase(erramp, mapped, fit, 270e3) == pytest.approx(2e6, rel=0.01)
+
+
+def test_excess_phase_that_no_all_pass_follows_fails():
+    erramp, mapped, fit = excess_tables(2e6)
+    f = erramp[:, 0]
+    h = (erramp[:, 1] + 1j * erramp[:, 2]) * np.exp(-2j * np.pi * f * 0.3e-6)
+    erramp = np.column_stack([f, h.real, h.imag])
+    with pytest.raises(RecordError):
+        model.fit_excess_phase(erramp, mapped, fit, 270e3)
 
 
 # SETTLING
@@ -338,7 +362,7 @@ def test_unequal_poles_read_their_phase_error(tmp_path):
     assert abs(figures["gain_error_pct"]) < 0.02
 
 
-@pytest.mark.parametrize("name", ["ea_fz_hz", "map_c", "map_vint_high"])
+@pytest.mark.parametrize("name", ["ea_fz_hz", "ea_fa_hz", "map_c", "map_vint_high"])
 def test_missing_parameter_stops_the_model(tmp_path, name):
     params = typical_parameters()
     del params[name]
