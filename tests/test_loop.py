@@ -167,18 +167,15 @@ def test_deck_writes_what_its_post_reads(deck, record, module):
 
 
 # ERROR AMPLIFIER LOAD
-# erramp_ac loads the amplifier with the top level's VCR gate filter, so the two must not drift apart.
+# erramp_ac loads the amplifier with the top level's tuning map and the network's VCR gates, so the
+# two must not drift apart.
 
-def device_lines(text, names):
-    lines = {}
-    for name in names:
-        found = re.findall(rf"(?im)^{name}\s+\S+\s+\S+\s+(.*)$", text)
-        assert len(found) == 1, f"{name} appears {len(found)} times"
-        lines[name] = ["0" if token == "vss" else token for token in found[0].split()]
-    return lines
-
-
-def test_erramp_ac_load_is_the_top_level_filter():
+def test_erramp_ac_load_is_the_top_level_map():
     top = (ROOT / "circuit" / "leiden_iq.spice").read_text()
+    network = (ROOT / "circuit" / "rccr.spice").read_text()
     bench = (ROOT / "benches" / "erramp_ac.sp").read_text()
-    assert device_lines(bench, ["XRf", "XCf"]) == device_lines(top, ["XRf", "XCf"])
+    unit = r"sky130_fd_pr__nfet_01v8_lvt\s+w=0\.5\s+l=5\b"
+    assert len(re.findall(r"(?im)^X\S+\s+vint\s+vctrl\s+.*\btunemap\s*$", top)) == 1
+    assert len(re.findall(r"(?im)^X\S+\s+out\s+vctrl\s+.*\btunemap\s*$", bench)) == 1
+    gates = re.findall(rf"(?im)^X\S+\s+\S+\s+vctrl\s+\S+\s+\S+\s+{unit}", bench)
+    assert len(gates) == len(re.findall(rf"(?im)^X\S+\s+\S+\s+vctrl\s+\S+\s+\S+\s+{unit}", network)) == 8

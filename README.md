@@ -247,7 +247,8 @@ input coupling factor, the LP and HP sections (bilinear, so that equal poles giv
 degrees at any step), each with its own VCR law against vctrl, the followers' gains, the two
 detectors (mean square through their first pole, a log law with slope, pedestal and offset, and
 their second pole), the error amplifier (DC gain, unity-gain frequency, a zero and a second pole,
-output rails and power-down) and the tuning map. The map's law is that of its devices. The
+output rails and power-down, then two all-pass sections for the phase of the path to vctrl at
+the detectors' 2f ripple) and the tuning map. The map's law is that of its devices. The
 exponential device carries I0 exp(vint / n Ut), the mirror puts twice that into the replica, and
 the diode-connected replica follows the EKV law I_r = Is ln^2(1 + exp((vctrl - Vt) / (2 nr Ut))),
 which sets vctrl. vctrl follows through one pole at the replica's gm over the capacitance on
@@ -275,7 +276,9 @@ simulations at the corner that signoff sets:
   row's detector law.
 - The error amplifier, biased from the bias block's PTAT line and loaded by the map and the VCR
   gates, gives its loop gain up to 160 kHz, its offset and its rails, and with the map in hold the
-  preset level of vint.
+  preset level of vint. The corner of the two all-pass sections brings the phase of the error
+  amplifier and the map from 1.5 to 5 MHz, the detectors' 2f ripple at both ranges, to that of
+  their AC sweeps.
 
 The map holds vctrl in the transient because an ideal source there would short the signal that
 the VCR gates couple onto vctrl, and that signal moves the detectors' difference by about 20 uV
@@ -291,6 +294,39 @@ its folder. `make model-params` runs the bench at tt in both ranges and writes
 tests/cases/model_tt.params for the logic bench, with the range A lines from the range A run and
 the others from the range B run.
 
+We ran the bench at every corner in both ranges at 20 mV (`signoff sim signoff/leiden_iq.toml
+model --corner CORNER --at range=R --at vin=0.02 --samples 0 -j 1`), two runs at a time on an
+8-core machine shared with other jobs, each timed with /usr/bin/time:
+
+| Corner | Range | Model IRR | Transistor IRR | Difference | CPU time of the run | of it the irr bench |
+|---|---|---|---|---|---|---|
+| tt | A | 64.59 dB | 64.60 dB | 0.00 dB | 242 s | 212 s |
+| tt | B | 65.43 dB | 65.56 dB | 0.13 dB | 275 s | 211 s |
+| ss_cold | A | 61.49 dB | 61.48 dB | 0.01 dB | 257 s | 222 s |
+| ss_cold | B | 61.01 dB | 61.11 dB | 0.11 dB | 317 s | 281 s |
+| ss_hot | A | 60.78 dB | 60.73 dB | 0.05 dB | 225 s | 193 s |
+| ss_hot | B | 61.69 dB | 61.89 dB | 0.20 dB | 230 s | 195 s |
+| ff_cold | A | 68.08 dB | 68.41 dB | 0.33 dB | 289 s | 243 s |
+| ff_cold | B | 70.22 dB | 70.33 dB | 0.10 dB | 302 s | 246 s |
+| ff_hot | A | 63.45 dB | 65.01 dB | 1.56 dB | 234 s | 199 s |
+| ff_hot | B | 63.35 dB | 65.25 dB | 1.89 dB | 234 s | 198 s |
+
+model_irr_range_b reads 51.2 dB at tt. At ff_hot the model's gain error is 0.026 to 0.028% more
+negative than the transistors', where the detectors' slope is lowest (39 to 44 mV per neper). The
+ten runs took 2606 s of user time, 2200 s of it in the irr bench, which runs 180 us of the whole
+extracted circuit at 5 ns. The other 406 s are the fit (20 to 42 s a run, about 16 s of it the
+front-end transient at tt), the model runs (2.5 to 3.2 s, 27 s with the sweep) and signoff's own
+work, about 8 s a run. The fit and the model runs follow the irr bench's time step and record.
+
+The model and the transistors settle to the same vctrl (within 0.5 mV) but do not start alike. In
+the transistors vctrl stays at 0 V until about 5 us, overshoots the preset in hold, and after hold
+falls the detectors, not yet settled from power-down, differ by tens of millivolts, so vctrl rises
+0.1 V and the I/Q amplitude error reaches -27% at tt and -24% at ff_hot, range B (irr bench). The
+model has neither and starts from -1.2% and -13%. The decay rates are close: at tt, range B the
+model's time constant is 2.6 us from 13.5 to 20.5 us against the transistors' 3.7 us (tau_us of
+the irr bench), and at ff_hot, range B 10.9 us against 10.2 us from 20.5 to 40 us. At 60 us the
+error is -0.27% in the model and -0.32% in the transistors there.
+
 ### Logic bench
 
 The logic bench runs ctrl around the real-number model in Icarus (tests/logic/ctrl_tb.sv), with
@@ -300,7 +336,7 @@ enable, where the loop is weakest, and goes to the bottom edge of the other rang
 reference written from the Sequencing section of the architecture predicts pd, hold, range and
 ready, and the bench compares them with ctrl at every rising clock edge, before ctrl's flops
 update. Enable is the first edge that samples en high, so pd falls there, hold 160 edges later and
-ready 1600 edges after enable or the last range change. At every rising edge of ready the bench
+ready 1024 edges after enable or the last range change. At every rising edge of ready the bench
 fits I and Q over the last two IF cycles and holds their amplitude error to 0.2 dB. Any output that
 is X or Z at an edge, during reset or after it, counts as unknown.
 
@@ -320,13 +356,14 @@ testbench's line for each failure goes to the run's log. The bench exits with no
 iverilog or vvp fails, the model stops on $fatal, or a count is missing or garbled.
 
 We ran it as `signoff sim signoff/leiden_iq.toml logic --out build/logicsim` on an 8-core
-machine, in under 10 s of wall time:
+machine, with the parameters that `make model-params` wrote from the model bench with the tuning
+map, in 13 s of wall time:
 
 | Figure | Value | Limit |
 |---|---|---|
 | failures | 0 | at most 0 |
 | unknown_outputs | 0 | at most 0 |
-| I/Q amplitude error at the five ready edges | 0.0024 to 0.0034 dB | at most 0.2 dB |
+| I/Q amplitude error at the five ready edges | 0.0009 to 0.0013 dB | at most 0.2 dB |
 
 Its first run found a fault in ctrl: one count, restarted on enable and on each range change,
 timed both hold and ready, so a range change 81 cycles into the hold count kept hold high until
@@ -362,7 +399,7 @@ The sequencer `rtl/ctrl.sv` runs on the radio controller's 16 MHz clock.
 | pd | output | high while en is low |
 | hold | output | high until 160 cycles (10 us) after enable |
 | range | output | range_sel, registered |
-| ready | output | high from 1600 cycles (100 us) after enable or a range change, low at once on a range change or disable |
+| ready | output | high from 1024 cycles (64 us) after enable or a range change, low at once on a range change or disable |
 
 ## Running it
 

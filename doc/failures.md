@@ -104,7 +104,7 @@ The figures of the first two attempts come from a detector pair at equal inputs 
 - **Sine fits over windows in which node a's DC still drifts leaked the drift into the amplitudes** (model bench, tt, range A, 20 mV: the I/Q amplitude ratio swung by 4.6e-4 between 2 us windows half a cycle apart, and the detectors' law with it by 25 uV). The fits of the front-end record carry a ramp beside the offset, which leaves 1.2e-5, and the network's response then settles within 1e-5 in 2 us.
 - **A sudden 10% step of the input set the two detectors ringing apart** (model bench, tt, range B: their difference, corrected for the I/Q amplitude ratio, swung from +19 to -27 uV over the 6 us after the step). The step lands on I and Q at phases 90 degrees apart. Raised-cosine ramps of 2 us leave the difference within 0.3 uV from 4.5 us after the ramp.
 - **The front end's detectors did not read as in the closed loop** (tt, range B, 20 mV). Held at the transistors' lock by an ideal source on vctrl (0.78827 V), the open front end read det_i - det_q = +15.9 uV at ln(A_Q/A_I) = -4.2e-5, steady from 15 to 57 us, where the irr bench, with probes on the detectors' outputs, read -8.8 uV at -6.9e-5. The detectors' slope (0.105 V per neper) cannot join the two. The bias block in place of the ideal currents, and the error amplifier and the map in place of the input-pair load, each moved the open figure by about 1 uV. The ideal source was the cause: it shorts the signal that the VCR gates couple onto vctrl, 0.036 mV at the IF in the closed loop, which moves R at the IF. With the map holding vctrl from a fixed vint, the open front end reads -7.0 uV at -5.9e-5, within 1 uV of the closed loop once both are taken to equal amplitudes, and the model's gain error at tt, range B went from -0.031% to -0.013% against the transistors' -0.007%. The front-end transient now runs with the map on vctrl.
-- **The model's 2f ripple on vctrl runs in antiphase with the transistors'** (tt, range A, 20 mV: 0.100 mV at -66 degrees against 0.086 mV at +92 degrees). The detectors' ripple agrees within 18 degrees, but the error amplifier's fit and the map's one pole give about -250 degrees at 2 MHz where the blocks' AC reads about -430. The ripple moves the transistors' phase error by -0.0075 degrees from the open front end's (-0.0673 against -0.0598), and the model's by +0.0072 (-0.0518, and -0.0590 with its second detector pole moved to 20 kHz), which leaves 2.2 dB between model and transistors there. Range B, at 4 MHz, is far less affected.
+- **The model's 2f ripple on vctrl ran in antiphase with the transistors'** (tt, range A, 20 mV: 0.100 mV at -66 degrees against 0.086 mV at +92 degrees). The detectors' ripple agrees within 18 degrees, but the error amplifier's fit and the map's one pole gave about -250 degrees at 2 MHz where the blocks' AC reads -324 degrees for the error amplifier and 32 degrees more for the map's mirror node than its pole. The ripple moves the transistors' phase error by -0.0075 degrees from the open front end's (-0.0673 against -0.0598), and moved the model's by +0.0072 (-0.0518, and -0.0590 with its second detector pole moved to 20 kHz), which left 2.2 dB between model and transistors at tt and 7.5 dB at ff_cold (75.9 against 68.4 dB, phase error -0.018 against -0.043 degrees). One all-pass section cannot follow the 160 to 260 degrees that the path lacks from 1.6 to 5 MHz, and two at one corner (2.04 MHz at tt) follow it within 12 degrees (6.5 at ff_cold) for 2.8 degrees of lag at 25 kHz. Refitted from the same simulations with them, tt reads 64.59 against 64.60 dB (phase error -0.0671 degrees) and ff_cold 68.08 against 68.41 dB.
 
 ## Digital flow
 
