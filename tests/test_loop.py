@@ -167,7 +167,8 @@ def test_deck_writes_what_its_post_reads(deck, record, module):
 
 
 # ERROR AMPLIFIER LOAD
-# erramp_ac loads the amplifier with the top level's VCR gate filter, so the two must not drift apart.
+# erramp_ac loads the amplifier with the top level's tuning map and the network's VCR gates, so the
+# two must not drift apart.
 
 def device_lines(text, names):
     lines = {}
