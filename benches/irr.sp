@@ -8,10 +8,9 @@ leiden-iq image rejection from power-down
 * PARAMETERS
 * vin source amplitude (V peak differential), fin IF (Hz), range 0 for A and 1 for B
 .param t_pd=2u t_hold=12u t_window=10u
-* Time from hold to the fit window, from the loop's time constant at each point (README, CI
-* time). Temperature comes as .temp, which no .param expression reads, so the corner is told by
-* its supply alone: the typical loop settles in 38 us, the others within 78 us at 20 mV and
-* 48 us at 100 mV.
+* Time from hold to the fit window, from the loop's time constant at each point. Temperature
+* comes as .temp, which no .param expression reads, so the corner is told by its supply alone:
+* the typical loop settles in 38 us, the others within 78 us at 20 mV and 48 us at 100 mV.
 .param t_lock={abs(vdd-1.8) < 0.01 ? 38u : (vin < 0.05 ? 78u : 48u)}
 * 80 points a cycle, at most 10 ns
 .param t_step={min(10n, 1/(80*fin))}

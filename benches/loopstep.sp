@@ -9,6 +9,9 @@ leiden-iq amplitude loop response to a 5% IF step
 * hold, six time constants of the weakest loop there (ss_hot, 1.6 MHz, 20 mV)
 .param f_before={0.8e6*(1+range)} f_after={1.05*f_before}
 .param t_pd=2u t_hold=12u t_step=50u t_stop=100u
+* 20 ns steps, 20 points a cycle at 2.4 MHz: against 10 ns they moved this bench's figures by a
+* few percent of their limits
+.param t_max=20n
 * phase at the step, written out because numparam has no pi
 .param p_step={6.283185307179586*f_before*t_step}
 
@@ -49,7 +52,7 @@ Xdut in_p in_n i_p i_n q_p q_n ibias pd hold rng vdd 0 leiden_iq
 * MEASURE
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.vctrl)
 .csparam t_step={t_step} t_stop={t_stop} f_before={f_before} f_after={f_after}
-.tran 10n {t_stop} 0 10n
+.tran {t_max} {t_stop} 0 {t_max}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -6,10 +6,10 @@ leiden-iq R modulation by the noise of the error amplifier, tuning map and bias
 
 * PARAMETERS
 * The detector slope is the corner's smallest over the range edges and the amplitude range, from
-* the leveldet bench on the extracted detector (the loop gain table of the README), where the loop
-* suppresses least: tt 97.4, ss_cold 118.7, ss_hot 74.4, ff_cold 104.2 and ff_hot 36.6 mV per
-* neper. The corner is told by its supply and temperature. glock is one VCR unit at the centre of
-* range B, with two units a VCR and R = 1 / (2 pi 2 MHz C_B) for C_B of 1.19 pF.
+* the leveldet bench on the extracted detector, where the loop suppresses least: tt 97.4, ss_cold
+* 118.7, ss_hot 74.4, ff_cold 104.2 and ff_hot 36.6 mV per neper. The corner is told by its supply
+* and temperature. glock is one VCR unit at the centre of range B, with two units a VCR and
+* R = 1 / (2 pi 2 MHz C_B) for C_B of 1.19 pF.
 .param vcm=0.45
 .param rlock={1/(2*3.14159265*2e6*1.19e-12)} glock={0.5/rlock}
 .param vprobe=0.01 mprobe=1e8

@@ -9,6 +9,9 @@ leiden-iq amplitude loop relock after the IF is gated off
 * has not settled 10 us before t_stop fails the post
 .param fin={0.8e6+1.2e6*range}
 .param t_pd=2u t_hold=12u t_off=30u t_on=130u t_stop=200u t_ramp=5n
+* 20 ns steps, 20 points a cycle at 2.4 MHz: against 10 ns they moved this bench's figures by a
+* few percent of their limits
+.param t_max=20n
 
 * FORCE
 Vdd vdd 0 {vdd}
@@ -48,7 +51,7 @@ Xdut in_p in_n i_p i_n q_p q_n ibias pd hold rng vdd 0 leiden_iq
 * MEASURE
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.vctrl)
 .csparam t_off={t_off} t_on={t_on} t_stop={t_stop} fin={fin}
-.tran 10n {t_stop} 0 10n
+.tran {t_max} {t_stop} 0 {t_max}
 .control
 set wr_singlescale
 set wr_vecnames

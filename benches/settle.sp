@@ -8,6 +8,9 @@ leiden-iq loop settling after enable and range changes, sequencer in d_cosim
 * the IF starts at the top edge of the starting range, moves to the bottom edge of the other range
 * with range_sel at t_change1 and returns with it at t_change2
 .param f_start={1.2e6*(1+range)} f_mid={1.6e6-0.8e6*range}
+* 20 ns steps, 20 points a cycle at 2.4 MHz: against 10 ns they moved this bench's figures by a
+* few percent of their limits
+.param t_max=20n
 .param t_reset=0.5u t_enable=1u t_change1=73u t_change2=145u t_stop=217u
 * phase at each change, written out because numparam has no pi
 .param p1={6.283185307179586*f_start*t_change1} p2={p1+6.283185307179586*f_mid*(t_change2-t_change1)}
@@ -40,11 +43,11 @@ Vsel range_sel 0 pwl(0 {range*vdd} {t_change1} {range*vdd} {t_change1+1n} {(1-ra
 Aadc [rst_n en range_sel] [rst_n_d en_d range_sel_d] adc
 .model adc adc_bridge in_low={vdd/2} in_high={vdd/2}
 
-* d_cosim takes the module's inputs and outputs in declaration order. The outputs lag by 20 ns,
-* twice the longest time step, so that no output event falls inside a step already taken. With
+* d_cosim takes the module's inputs and outputs in declaration order. The outputs lag by twice
+* the longest time step, so that no output event falls inside a step already taken. With
 * the default 1 ns, ngspice steps back behind Icarus, which cannot follow (time reversal).
 Actrl [clk_d rst_n_d en_d range_sel_d] [pd_d hold_d ~rangeb_d ready_d] ctrl
-.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"] delay=20n
+.model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/ctrl.vvp"] delay={2*t_max}
 
 * The operating point is solved before Icarus has run, while every output of ctrl reads 0. These
 * latches start at 1 and stay closed while rst_n is low, so pd and hold are high there as after
@@ -74,7 +77,7 @@ Xdut in_p in_n i_p i_n q_p q_n ibias pd hold range vdd_ip 0 leiden_iq
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(ready) v(xdut.vctrl)
 .csparam t_enable={t_enable} t_change1={t_change1} t_change2={t_change2} t_stop={t_stop}
 .csparam f_start={f_start} f_mid={f_mid}
-.tran 10n {t_stop} 0 10n
+.tran {t_max} {t_stop} 0 {t_max}
 .control
 set wr_singlescale
 set wr_vecnames

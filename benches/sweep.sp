@@ -11,6 +11,9 @@ leiden-iq control voltage over a frequency sweep
 .param t1=60u t2=100u t3=140u t4=180u t_stop=220u
 .param p1={6.283185307179586*f0*t1} p2={p1+6.283185307179586*f1*(t2-t1)} p3={p2+6.283185307179586*f2*(t3-t2)} p4={p3+6.283185307179586*f3*(t4-t3)}
 .param t_pd=2u t_hold=12u
+* 20 ns steps, 20 points a cycle at 2.4 MHz: against 10 ns they moved this bench's figures by a
+* few percent of their limits
+.param t_max=20n
 
 * FORCE
 Vdd vdd 0 {vdd}
@@ -49,7 +52,7 @@ Xdut in_p in_n i_p i_n q_p q_n ibias pd hold rng vdd 0 leiden_iq
 * MEASURE
 * vctrl averaged over the last 10 us of each step
 .save v(xdut.vctrl)
-.tran 10n {t_stop} 0 10n
+.tran {t_max} {t_stop} 0 {t_max}
 .control
 run
 meas tran vc0 avg v(xdut.vctrl) from=50u to=60u

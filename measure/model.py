@@ -57,7 +57,7 @@ WINDOW_S = 2e-6
 SETTLE_S = 0.5e-6    # from the end of a ramp to the first window
 BEFORE_S = (STEP_S - WINDOW_S, STEP_S)
 SEGMENT_S = RAMP_S + SETTLE_S + 3 * WINDOW_S
-SETTLED = 1e-6       # relative drift between windows taken as settled
+SETTLED = 1e-5       # relative drift between windows taken as settled, above trap's noise
 MAX_RATIO = 0.9      # largest decay from one window to the next, for the extrapolation
 
 # MAP
@@ -150,7 +150,7 @@ Vsn sn 0 dc 0 ac 0.5 180"""
 TRAN_DECK = """leiden-iq model fit, front end with the map holding vctrl at the lock
 .include {header}
 .include {netlist}
-.option num_threads=1 reltol=1e-4 method=gear
+.option num_threads=1 reltol=1e-4 method={method}
 .param fin={freq} va={amplitude} vb={second} t_step={t_step} t_second={t_second} t_ramp={t_ramp}
 .func envelope(x) {{0.5*(1-cos(3.141592653589793*min(max(x,0),1)))}}
 {front_end}
@@ -178,13 +178,13 @@ FRONT_COLUMNS = {name: (name,) for name in ("time", "na", "lp", "hp", "ii", "qq"
 
 # TUNING MAP
 # The map on the network's eight VCR gates and its own supply, whose current is the exponential
-# device's and twice that in the replica. The DC sweep gives the law; at the lock, the phase of
+# device's and as much again in the replica. The DC sweep gives the law; at the lock, the phase of
 # vctrl over vint gives the pole.
 BIAS = """Vdd vdd 0 {{vdd}}
 Vref vref 0 {{vdd}}
 Iref vref ibias 1u
 Vpd pd 0 0
-Xbias ibias pd vdd 0 vbf ib_err ib_det ib_pre bias
+Xbias ibias pd vdd 0 vbf ib_err ib_st ib_det ib_pre bias
 """
 GATE = ("XMv{k} 0 vctrl 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.145 "
         "pd=1.58 ps=1.58")
@@ -206,7 +206,7 @@ set wr_singlescale
 set wr_vecnames
 dc vint {start} {stop} {step}
 let vctrl = v(vctrl)
-let replica = -2/3*i(vmap)
+let replica = -1/2*i(vmap)
 wrdata map_dc.txt vctrl replica
 meas dc vint_lock when v(vctrl)={lock}
 print vint_lock
@@ -236,7 +236,7 @@ Xmap out vctrl ib_pre hold pd vdd 0 tunemap
 {gates}
 Cw_out out 0 10f
 Cw_vctrl vctrl 0 15f
-Xdut inp inn out ib_err pd hold vdd 0 erramp
+Xdut inp inn out ib_err ib_st pd hold vdd 0 erramp
 """
 ERRAMP_LOOP_DECK = """leiden-iq model fit, error amplifier in its loop
 .include {header}
@@ -354,29 +354,46 @@ SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3
                "g": 1e9}
 
 
+SPICE_TOKEN = re.compile(r"(?i)(?<![\w.])((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?(?![\w.])")
+EXPRESSION_NAMES = re.compile(r"[A-Za-z_]\w*")
+
+
 def spice_value(text, params):
+    """A number with an optional scale, or a braced expression of numbers, min, max and the
+    plain .params given, as numparam reads it."""
     text = text.strip()
     if text.startswith("{") and text.endswith("}"):
-        name = text[1:-1].strip().lower()
-        if name not in params:
-            raise RecordError(f"no plain .param gives {name}")
-        return spice_value(params[name], {})
+        expression = SPICE_TOKEN.sub(
+            lambda m: repr(float(m.group(1)) * SPICE_SCALE.get((m.group(2) or "").lower(), 1.0)),
+            text[1:-1])
+        for name in set(EXPRESSION_NAMES.findall(expression)) - {"min", "max", "e"}:
+            if name.lower() not in params:
+                raise RecordError(f"no plain .param gives {name}")
+            expression = re.sub(rf"\b{name}\b", repr(spice_value(params[name.lower()], params)),
+                                expression)
+        if not re.fullmatch(r"[0-9eE.+\-*/(), minax]*", expression):
+            raise RecordError(f"cannot read the expression {text!r}")
+        try:
+            return float(eval(expression, {"__builtins__": {}, "min": min, "max": max}))
+        except (SyntaxError, TypeError, ZeroDivisionError, NameError) as error:
+            raise RecordError(f"cannot read the expression {text!r}: {error}") from None
     match = SPICE_NUMBER.match(text)
     if not match:
         raise RecordError(f"cannot read the value {text!r}")
     return float(match.group(1)) * SPICE_SCALE.get((match.group(2) or "").lower(), 1.0)
 
 
-def irr_time_step(text):
-    """The largest time step of the irr deck's .tran line, for the fit's own transient.
+def irr_time_step(text, fin):
+    """The largest time step of the irr deck's .tran line at the IF fin, and its integration
+    method, for the fit's own transient.
 
-    The fit repeats the transistor bench's step, because the integration error at 5 ns moves the
-    network's quadrature by a fraction of the error the fit is after.
+    The fit repeats the transistor bench's step and method, because the integration error moves
+    the network's quadrature by a fraction of the error the fit is after.
     """
-    params = {}
+    params = {"fin": f"{fin!r}"}
     for line in text.splitlines():
         if line.lower().startswith(".param"):
-            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line[6:]):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:]):
                 params[name.lower()] = value
     lines = [line.split() for line in text.splitlines() if line.lower().startswith(".tran")]
     if len(lines) != 1 or len(lines[0]) < 3:
@@ -385,7 +402,10 @@ def irr_time_step(text):
     step = spice_value(fields[4] if len(fields) > 4 else fields[1], params)
     if not 0 < step <= 50e-9:
         raise RecordError(f"the irr deck's time step {step:.3g} s is out of range")
-    return step
+    methods = re.findall(r"(?im)^\.option\b.*\bmethod\s*=\s*(\w+)", text)
+    if len(methods) > 1 or (methods and methods[0].lower() not in ("gear", "trap")):
+        raise RecordError("the irr deck names no single method of integration")
+    return step, (methods[0].lower() if methods else "trap")
 
 
 # FIRST-ORDER SECTIONS
@@ -544,13 +564,14 @@ def detector_point(record, window, freq):
             for side, signal, output in (("i", "ii", "deti"), ("q", "qq", "detq"))}
 
 
-def front_end_transient(folder, header, netlist, range_index, vint, vin, second, vdd, time_step):
+def front_end_transient(folder, header, netlist, range_index, vint, vin, second, vdd, time_step,
+                        method):
     freq = CENTRE_HZ[range_index]
     t_second = STEP_S + SEGMENT_S
     t_stop = t_second + (SEGMENT_S if second else 0)
     deck = TRAN_DECK.format(header=header, netlist=netlist, freq=freq, amplitude=vin,
                             second=second or vin, t_step=STEP_S, t_second=t_second,
-                            t_ramp=RAMP_S, t_stop=t_stop, time_step=time_step,
+                            t_ramp=RAMP_S, t_stop=t_stop, time_step=time_step, method=method,
                             front_end=front_end(range_index, MAP_CONTROL.format(vint=vint),
                                                 TRAN_SOURCE, vdd))
     simulate(folder, "front", deck)
@@ -640,7 +661,7 @@ def fit_detector(amplitudes, outputs):
 # TUNING MAP FIT
 
 def replica_current(vint, i0, n_ut):
-    return 2 * i0 * np.exp(np.asarray(vint) / n_ut)
+    return i0 * np.exp(np.asarray(vint) / n_ut)
 
 
 def replica_vctrl(current, ispec, vt, nr_ut):
@@ -671,7 +692,7 @@ def fit_map_law(vint, vctrl, current):
         raise RecordError("vctrl and the replica current do not rise with vint across the window")
     slope, intercept = np.polyfit(vint, np.log(current), 1)
     n_ut = 1 / slope
-    i0 = math.exp(intercept) / 2
+    i0 = math.exp(intercept)
 
     # sqrt(I_r) = 2 nr Ut a ln(1 + exp(x)), whose slope a in strong inversion leaves nr Ut free
     root_slope, root_intercept = np.polyfit(vctrl, np.sqrt(current), 1)
@@ -871,7 +892,7 @@ def fit_parameters(folder, header, netlist, range_index, vin, vdd, sweep):
     notes = {}
     suffix = SUFFIX[range_index]
     other = 1 - range_index
-    time_step = irr_time_step(IRR_DECK.read_text())
+    time_step, method = irr_time_step(IRR_DECK.read_text(), CENTRE_HZ[range_index])
     notes["fit_time_step_ns"] = 1e9 * time_step
 
     # NETWORK AC
@@ -904,7 +925,7 @@ def fit_parameters(folder, header, netlist, range_index, vin, vdd, sweep):
     # FRONT-END TRANSIENT
     second = (0.1 if vin < 0.06 else 0.02) if sweep else None
     transient = front_end_transient(folder, header, netlist, range_index, vint_lock, vin, second,
-                                    vdd, time_step)
+                                    vdd, time_step, method)
     omega = 2 * math.pi * CENTRE_HZ[range_index]
     law = laws[range_index]
     amplitudes = [vin] + ([second] if second else [])

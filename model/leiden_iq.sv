@@ -167,13 +167,13 @@ module leiden_iq_model #(
     endfunction
 
     // TUNING MAP
-    // The exponential device's current I0 exp(vint / n Ut), mirrored 1:2 into the diode-connected
+    // The exponential device's current I0 exp(vint / n Ut), mirrored 1:1 into the diode-connected
     // replica, which follows the EKV law I_r = Is ln^2(1 + exp((vctrl - Vt) / (2 nr Ut))). Past
     // the window of its fit the law holds its value at the nearer edge.
     function automatic real replica_current(input real v);
         real clamped;
         clamped = v < map_vint_low ? map_vint_low : (v > map_vint_high ? map_vint_high : v);
-        return 2 * map_i0 * $exp(clamped / map_n_ut);
+        return map_i0 * $exp(clamped / map_n_ut);
     endfunction
 
     function automatic real map_law(input real current);

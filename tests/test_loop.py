@@ -170,15 +170,6 @@ def test_deck_writes_what_its_post_reads(deck, record, module):
 # erramp_ac loads the amplifier with the top level's tuning map and the network's VCR gates, so the
 # two must not drift apart.
 
-def device_lines(text, names):
-    lines = {}
-    for name in names:
-        found = re.findall(rf"(?im)^{name}\s+\S+\s+\S+\s+(.*)$", text)
-        assert len(found) == 1, f"{name} appears {len(found)} times"
-        lines[name] = ["0" if token == "vss" else token for token in found[0].split()]
-    return lines
-
-
 def vcr_gates(text):
     """Units on vctrl's gate with their sizes, the channel nodes left out."""
     return sorted(re.findall(r"(?im)^X\w+\s+\S+\s+vctrl\s+\S+\s+\S+\s+(sky130_fd_pr__nfet_01v8_lvt\s+w=\S+\s+l=\S+)",

@@ -245,24 +245,39 @@ def test_map_window_outside_the_sweep_fails(tmp_path):
 
 # IRR DECK TIME STEP
 
-@pytest.mark.parametrize("line, step", [
-    (".tran 5n {t_stop} 0 5n", 5e-9),
-    (".tran 10n 200u", 10e-9),
-    (".param t_step=2.5n\n.tran {t_step} {t_stop} 0 {t_step}", 2.5e-9),
+@pytest.mark.parametrize("line, fin, step", [
+    (".tran 5n {t_stop} 0 5n", 1e6, 5e-9),
+    (".tran 10n 200u", 1e6, 10e-9),
+    (".param t_step=2.5n\n.tran {t_step} {t_stop} 0 {t_step}", 1e6, 2.5e-9),
+    (".param t_step={min(10n, 1/(80*fin))}\n.tran {t_step} {t_stop} 0 {t_step}", 2.4e6,
+     1 / (80 * 2.4e6)),
+    (".param t_step={min(10n, 1/(80*fin))}\n.tran {t_step} 100u", 0.8e6, 10e-9),
 ])
-def test_irr_time_step(line, step):
-    assert model.irr_time_step(f"title\n.param t_stop=180u\n{line}\n.end\n") == pytest.approx(step)
+def test_irr_time_step(line, fin, step):
+    found, method = model.irr_time_step(f"title\n.param t_stop=180u\n{line}\n.end\n", fin)
+    assert found == pytest.approx(step)
+    assert method == "trap"
 
 
-@pytest.mark.parametrize("line", [".tran {2*t_step} 100u", ".tran 1u 100u", ""],
-                         ids=["expression", "coarse", "missing"])
+def test_irr_time_step_reads_the_method():
+    text = "title\n.option num_threads=1 method=gear\n.tran 5n 100u\n.end\n"
+    assert model.irr_time_step(text, 1e6) == (pytest.approx(5e-9), "gear")
+
+
+@pytest.mark.parametrize("line", [".tran {200*t_step} 100u", ".tran 1u 100u", "",
+                                  ".tran {t_step*import} 100u", ".tran {unknown} 100u",
+                                  ".option method=euler\n.tran 5n 100u"],
+                         ids=["coarse expression", "coarse", "missing", "not a number", "unknown name",
+                              "method"])
 def test_irr_time_step_that_cannot_be_read_fails(line):
     with pytest.raises(RecordError):
-        model.irr_time_step(f"title\n.param t_step=5n\n{line}\n.end\n")
+        model.irr_time_step(f"title\n.param t_step=5n\n{line}\n.end\n", 1e6)
 
 
 def test_irr_deck_time_step_reads():
-    assert 0 < model.irr_time_step(model.IRR_DECK.read_text()) <= 50e-9
+    for fin in (0.8e6, 2.4e6):
+        step, method = model.irr_time_step(model.IRR_DECK.read_text(), fin)
+        assert 0 < step <= 10e-9 and method in ("gear", "trap")
 
 
 # GARBLED SIMULATOR OUTPUT
