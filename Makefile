@@ -63,11 +63,14 @@ pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs even when one fails; the target fails if any ended in FAIL or ERROR.
+# At most four runs at once: on the 8-core build machine eight ngspice runs at once take 1.67 times
+# the CPU time of one, four take 1.1 times, and a two-core machine runs two.
+JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 signoff: rtl venv layout
 	mkdir -p build
 	status=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		signoff run $$config 2>&1 | tee build/signoff.$$name.log; \
+		signoff run $$config -j $(JOBS) 2>&1 | tee build/signoff.$$name.log; \
 		[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	done; \
 	echo "--- signoff/pending"; cat signoff/pending; \

@@ -81,7 +81,8 @@ Cwhi outhi 0 10f
 * ANALYSIS/MEASURE
 * averages over the last 10 us (ten periods at 1 MHz); ripple_mv is the peak, half of peak to peak
 .save v(outlo) v(outmid) v(outhi) i(vdmid)
-.tran 5n {t_stop} 0 5n
+* 10 ns, 100 points a cycle: against 5 ns D moved by under 0.5%
+.tran 10n {t_stop} 0 10n
 .control
 run
 meas tran out_lo avg v(outlo) from=20u to=30u

@@ -1,7 +1,9 @@
 leiden-iq amplitude loop response to a 5% IF step
 
 * OPTIONS
-.option num_threads=1 reltol=1e-4 method=gear
+* ngspice's default reltol of 1e-3: this bench times the loop to a tenth of a dB, and 1e-4 took
+* 1.6 times the CPU for a few tenths of a microsecond of settling
+.option num_threads=1 reltol=1e-3 method=gear
 
 * PARAMETERS
 * vin source amplitude (V peak differential), range 0 for A and 1 for B

@@ -1,7 +1,9 @@
 leiden-iq control voltage over a frequency sweep
 
 * OPTIONS
-.option num_threads=1 reltol=1e-4 method=gear
+* ngspice's default reltol of 1e-3: this bench times the loop to a tenth of a dB, and 1e-4 took
+* 1.6 times the CPU for a few tenths of a microsecond of settling
+.option num_threads=1 reltol=1e-3 method=gear
 
 * PARAMETERS
 * five IF steps across the range, the first held 60 us to lock, the others 40 us each, four

@@ -358,25 +358,36 @@ SPICE_TOKEN = re.compile(r"(?i)(?<![\w.])((?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg
 EXPRESSION_NAMES = re.compile(r"[A-Za-z_]\w*")
 
 
+def spice_expression(expression, params):
+    """Value of a numparam expression of numbers, min, max, comparisons, one ?: and plain .params."""
+    if "?" in expression:
+        condition, rest = expression.split("?", 1)
+        if ":" not in rest:
+            raise RecordError(f"cannot read the expression {expression!r}")
+        chosen, other = rest.split(":", 1)
+        taken = spice_expression(condition, params)
+        return spice_expression(chosen if taken else other, params)
+    expression = SPICE_TOKEN.sub(
+        lambda m: repr(float(m.group(1)) * SPICE_SCALE.get((m.group(2) or "").lower(), 1.0)),
+        expression)
+    for name in set(EXPRESSION_NAMES.findall(expression)) - {"min", "max", "e"}:
+        if name.lower() not in params:
+            raise RecordError(f"no plain .param gives {name}")
+        expression = re.sub(rf"\b{name}\b", repr(spice_value(params[name.lower()], params)),
+                            expression)
+    if not re.fullmatch(r"[0-9eE.+\-*/(), minax<>=]*", expression):
+        raise RecordError(f"cannot read the expression {expression!r}")
+    try:
+        return float(eval(expression, {"__builtins__": {}, "min": min, "max": max}))
+    except (SyntaxError, TypeError, ZeroDivisionError, NameError) as error:
+        raise RecordError(f"cannot read the expression {expression!r}: {error}") from None
+
+
 def spice_value(text, params):
-    """A number with an optional scale, or a braced expression of numbers, min, max and the
-    plain .params given, as numparam reads it."""
+    """A number with an optional scale, or a braced numparam expression."""
     text = text.strip()
     if text.startswith("{") and text.endswith("}"):
-        expression = SPICE_TOKEN.sub(
-            lambda m: repr(float(m.group(1)) * SPICE_SCALE.get((m.group(2) or "").lower(), 1.0)),
-            text[1:-1])
-        for name in set(EXPRESSION_NAMES.findall(expression)) - {"min", "max", "e"}:
-            if name.lower() not in params:
-                raise RecordError(f"no plain .param gives {name}")
-            expression = re.sub(rf"\b{name}\b", repr(spice_value(params[name.lower()], params)),
-                                expression)
-        if not re.fullmatch(r"[0-9eE.+\-*/(), minax]*", expression):
-            raise RecordError(f"cannot read the expression {text!r}")
-        try:
-            return float(eval(expression, {"__builtins__": {}, "min": min, "max": max}))
-        except (SyntaxError, TypeError, ZeroDivisionError, NameError) as error:
-            raise RecordError(f"cannot read the expression {text!r}: {error}") from None
+        return spice_expression(text[1:-1], params)
     match = SPICE_NUMBER.match(text)
     if not match:
         raise RecordError(f"cannot read the value {text!r}")
@@ -390,7 +401,8 @@ def irr_time_step(text, fin):
     The fit repeats the transistor bench's step and method, because the integration error moves
     the network's quadrature by a fraction of the error the fit is after.
     """
-    params = {"fin": f"{fin!r}"}
+    # the bench's transistor run is the nominal one, with the kit's mismatch switch off
+    params = {"fin": f"{fin!r}", "mc_mm_switch": "0"}
     for line in text.splitlines():
         if line.lower().startswith(".param"):
             for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:]):

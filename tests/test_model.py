@@ -252,6 +252,8 @@ def test_map_window_outside_the_sweep_fails(tmp_path):
     (".param t_step={min(10n, 1/(80*fin))}\n.tran {t_step} {t_stop} 0 {t_step}", 2.4e6,
      1 / (80 * 2.4e6)),
     (".param t_step={min(10n, 1/(80*fin))}\n.tran {t_step} 100u", 0.8e6, 10e-9),
+    (".param t_step={MC_MM_SWITCH > 0.5 ? 1/(50*fin) : min(10n, 1/(80*fin))}\n.tran {t_step} 100u",
+     2e6, 1 / (80 * 2e6)),
 ])
 def test_irr_time_step(line, fin, step):
     found, method = model.irr_time_step(f"title\n.param t_stop=180u\n{line}\n.end\n", fin)
