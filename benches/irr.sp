@@ -7,15 +7,13 @@ leiden-iq image rejection from power-down
 
 * PARAMETERS
 * vin source amplitude (V peak differential), fin IF (Hz), range 0 for A and 1 for B
-.param t_pd=2u t_hold=12u t_window=10u
-* Time from hold to the fit window, from the loop's time constant at each point. Temperature
-* comes as .temp, which no .param expression reads, so the corner is told by its supply alone:
-* the typical loop settles in 38 us, the others within 78 us at 20 mV and 48 us at 100 mV.
-.param t_lock={abs(vdd-1.8) < 0.01 ? 38u : (vin < 0.05 ? 78u : 48u)}
+.param t_pd=0.5u t_hold=10.5u t_window=10u
 * 80 points a cycle, at most 10 ns. The fixed-seed mismatch samples, which the kit marks with
 * MC_MM_SWITCH and which are judged near 30 dB, run at 50 points a cycle.
 .param t_step={MC_MM_SWITCH > 0.5 ? min(10n, 1/(50*fin)) : min(10n, 1/(80*fin))}
-.param t_stop={t_hold+t_lock+t_window}
+* the time from hold to the fit window is set in the control section, where the corner's
+* temperature is known; t_lock_scale stretches it for a check of the settling
+.param t_lock_scale=1
 
 * FORCE
 Vdd vdd 0 {vdd}
@@ -60,13 +58,36 @@ XMprobe dprobe gprobe 0 0 sky130_fd_pr__nfet_01v8_lvt w=0.5 l=5 ad=0.145 as=0.14
 * MEASURE
 .save v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.vctrl) v(xdut.xrccr.na_p) v(xdut.xrccr.na_n) i(vdd)
 + i(vprobe)
-.csparam t_pd={t_pd} t_hold={t_hold} t_window={t_window} t_stop={t_stop}
-.tran {t_step} {t_stop} 0 {t_step}
+.csparam t_pd={t_pd} t_hold={t_hold} t_window={t_window} t_step={t_step}
+.csparam t_lock_scale={t_lock_scale} vdd_v={vdd} vin_v={vin}
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=10
-run
+
+* RECORD
+* Time from hold to the fit window, from the loop's time constant at each point: the typical
+* loop settles in 28 us, the cold ones in 48 us at 20 mV and 28 us at 100 mV, the hot ones in
+* 78 and 48 us.
+let celsius = $temp
+if abs(vdd_v - 1.8) < 0.01
+  let t_lock = 28e-6
+else
+  if celsius < 0
+    let t_lock = 28e-6
+    if vin_v < 0.05
+      let t_lock = 48e-6
+    end
+  else
+    let t_lock = 48e-6
+    if vin_v < 0.05
+      let t_lock = 78e-6
+    end
+  end
+end
+let t_stop = t_hold + t_lock_scale*t_lock + t_window
+tran $&t_step $&t_stop 0 $&t_step
+
 let vctrl = v(xdut.vctrl)
 let na_p = v(xdut.xrccr.na_p)
 let na_n = v(xdut.xrccr.na_n)

@@ -407,11 +407,15 @@ def irr_time_step(text, fin):
         if line.lower().startswith(".param"):
             for name, value in re.findall(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)", line[6:]):
                 params[name.lower()] = value
-    lines = [line.split() for line in text.splitlines() if line.lower().startswith(".tran")]
+    lines = [line.split() for line in text.splitlines()
+             if re.match(r"(?i)^\s*\.?tran\s", line)]
     if len(lines) != 1 or len(lines[0]) < 3:
-        raise RecordError("the irr deck has no single .tran line to take the time step from")
+        raise RecordError("the irr deck has no single tran line to take the time step from")
     fields = lines[0]
-    step = spice_value(fields[4] if len(fields) > 4 else fields[1], params)
+    token = fields[4] if len(fields) > 4 else fields[1]
+    if token.startswith("$&"):
+        token = "{" + token[2:] + "}"
+    step = spice_value(token, params)
     if not 0 < step <= 50e-9:
         raise RecordError(f"the irr deck's time step {step:.3g} s is out of range")
     methods = re.findall(r"(?im)^\.option\b.*\bmethod\s*=\s*(\w+)", text)

@@ -450,6 +450,7 @@ def test_deck_writes_the_parameters_its_post_reads(deck, record, parameters):
 
 def test_irr_deck_stops_after_hold_lock_and_window():
     text = (ROOT / "benches" / "irr.sp").read_text()
-    assert re.search(r"(?im)^\.param\s+t_stop\s*=\s*\{\s*t_hold\s*\+\s*t_lock\s*\+\s*t_window\s*\}",
-                     text)
-    assert re.search(r"(?im)^\.tran\s+\S+\s+\{t_stop\}", text)
+    assert re.search(r"(?im)^\s*let\s+t_stop\s*=\s*t_hold\s*\+\s*t_lock_scale\s*\*\s*t_lock\s*\+"
+                     r"\s*t_window\s*$", text)
+    assert re.search(r"(?im)^\s*tran\s+\$&t_step\s+\$&t_stop\s+0\s+\$&t_step\s*$", text)
+    assert not re.search(r"(?im)^\.tran\b", text)
