@@ -92,8 +92,9 @@ def time_plot(t, traces, centres, errors, title, name):
 def plot_lock(spec_dirs):
     folder = find_run(spec_dirs, "irr", r"tt_fin_2000000\.0_range_1(\.0)?_vin_0\.02")
     data = read_table(os.path.join(folder, "irr.dat"))
+    par = read_parameters(os.path.join(folder, "irr.par"), ("t_pd", "t_hold", "t_window", "t_stop"))
     t, i, q = outputs(data)
-    centres, errors = amplitude_error_db(t, i, q, 2e6, 12e-6)
+    centres, errors = amplitude_error_db(t, i, q, 2e6, par["t_hold"])
     time_plot(t, [("vctrl", data["vctrl"], "C0")], centres, errors,
               "Lock from power-down, tt, 2 MHz, 20 mV, extracted core", "lock.png")
 
