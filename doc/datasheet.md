@@ -33,7 +33,7 @@ The sequencer (rtl/ctrl.sv) drives pd, hold and range. Its own ports are:
 | pd | output | high while en is low |
 | hold | output | high until 160 cycles (10 us) after enable |
 | range | output | range_sel, registered |
-| ready | output | high from 1600 cycles (100 us) after enable or a range change, low at once on a range change or disable |
+| ready | output | high from 1024 cycles (64 us) after enable or a range change, low at once on a range change or disable |
 
 ## Operating conditions
 
@@ -119,7 +119,7 @@ The block currents are the design budget; the core's total is the simulated figu
 |---|---|---|
 | pd falls | first edge that samples en high | |
 | hold falls | 160 after enable | 10 us |
-| ready rises | 1600 after enable or the last range change | 100 us |
+| ready rises | 1024 after enable or the last range change | 64 us |
 | ready falls | in the cycle in which en falls or range_sel changes | |
 
 ctrl goes through the kit's stock OpenROAD flow with no routing violation, 22.9 ns of setup
