@@ -46,16 +46,16 @@ five corners unless its condition says otherwise.
 | irr_centre_b_typical | tt, 2 MHz | at least 40 dB | 54.8 dB | 100 mV | met |
 | irr_mismatch | tt, 2 MHz, 50 mV, worst of 24 fixed seeds | at least 30 dB | 31.3 dB | sample 16 | met |
 | irr_mismatch_low | tt, 2 MHz, 20 mV, worst of 24 fixed seeds | at least 30 dB | 26.6 dB | sample 4 | **missed**, in signoff/pending |
-| settle_enable | enable at the top edge of the range, 20 mV | at most 100 us | 87.7 us | ss_hot, range B | met |
-| settle_range | range change to the bottom edge of the other range, 20 mV | at most 100 us | 78.8 us | ss_hot, range B | met |
-| settle_range_strong | the same at 100 mV | at most 100 us | 45.1 us | ss_hot | met |
-| ready_error | I/Q amplitude error at each rising edge of ready, 20 mV | at most 0.2 dB | 0.130 dB | ss_hot, range B | met |
+| settle_enable | enable at the top edge of the range, 20 mV, CI run of d2a3eda | at most 100 us | 41.7 us | ss_hot, range B | met |
+| settle_range | range change to the bottom edge of the other range and back, 20 mV, CI run of d2a3eda | at most 100 us | 39.0 us | ff_hot, range B, the step back to 2.4 MHz | met |
+| settle_range_strong | the same at 100 mV, CI run of d2a3eda | at most 100 us | 18.4 us | ss_hot | met |
+| ready_error | I/Q amplitude error at each rising edge of ready, 20 mV, CI run of d2a3eda | at most 0.2 dB | 0.081 dB | ff_hot, range B | met |
 | amp_ratio_range_a, _b | cycle-by-cycle I/Q ratio, peak-to-peak in the fit window | at most 0.2 dB | 0.0015, 0.0087 dB | ss_hot, 20 mV | met |
 | loop_overshoot | vctrl after a 5% IF step at the bottom edge, 20 and 100 mV | at most 25% | 16.8% | ff_cold, range A, 20 mV | met |
 | relock | tt, IF off for 100 us, 20 mV, 8 fixed seeds | at most 100 us | 43.3 us | range B, sample 4 | met |
 | erramp_phase_margin | error amplifier with the filter and VCR gates as load | at least 55 degrees | 83.0 degrees | ff_hot | met |
 | erramp_dc_gain | the same | at least 80 dB | 86.2 dB | ss_cold | met |
-| bias_startup | bias currents within 5% after power-down release | at most 10 us | 0.19 us | ss_hot | met |
+| bias_startup | bias currents within 5% after power-down release, CI run of d2a3eda | at most 10 us | 8.3 us | ss_hot (5.7 us at ff_cold, 7.0 us at tt), within the sequencer's 10 us hold | met |
 | supply_current | range B, 1.8 V, 27 C | at most 50 uA | 46.4 uA | 1.6 MHz, 20 mV | met |
 | vctrl_monotonic (stretch) | five steps across each range, 50 mV | at least 0 | 17.4 mV | ff_cold, range A | met |
 | detector_slope | leveldet alone, extracted, 1 MHz, 20 to 100 mV | at least 30 mV | 48.1 mV | ff_hot, 20 mV | met |

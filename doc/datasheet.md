@@ -65,7 +65,8 @@ corners, and typ is the tt corner. The source column says what was simulated:
   same corner by the model bench.
 
 All figures come from one `.ci/run` in a clean clone of 818edc8 with an empty HOME (the CI run),
-the flow's and the logic bench's included.
+the flow's and the logic bench's included. The rows of settling, the I/Q error at the ready edge and
+bias start-up come from a `.ci/run` made the same way on d2a3eda, the delivered circuit.
 
 | Parameter | Condition | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
@@ -76,20 +77,22 @@ the flow's and the logic bench's included.
 | IRR, model | range centre, 20 mV | 61.2 | 65.0 | 68.4 | dB | model |
 | model against transistors | range centre, 20 mV, difference of IRR | 0.27 | 0.45 | 1.49 | dB | model and extracted |
 | IRR, model, range B | 1.6, 2.0, 2.4 MHz; 20, 50, 100 mV | | 51.4 | | dB | model |
-| settling from enable | top edge of the range, to 0.2 dB, 20 mV | 20.3 | 23.3 | 87.7 | us | extracted |
-| settling after a range change | to the bottom edge of the other range, 0.2 dB, 20 mV | 7.2 | 24.4 | 78.8 | us | extracted |
-| I/Q error at the ready edge | 20 mV | 0.0025 | 0.0033 | 0.130 | dB | extracted |
+| settling from enable | top edge of the range, to 0.2 dB, 20 mV | 15.9 | 17.5 | 41.7 | us | extracted |
+| settling after a range change | to the bottom edge of the other range and back, 0.2 dB, 20 mV | 10.8 | 14.0 | 39.0 | us | extracted |
+| I/Q error at the ready edge | 20 mV | 0.014 | 0.014 | 0.081 | dB | extracted |
 | vctrl overshoot | 5% IF step up from the bottom edge, 20 and 100 mV | 0.76 | 0.76 | 16.8 | % | extracted |
 | relock after 100 us without IF | tt, 8 mismatch samples, 20 mV | | 43.3 | | us | extracted |
 | error amplifier phase margin | unity gain, real load | 83.0 | 89.1 | 94.8 | degrees | schematic |
 | error amplifier DC gain | real load | 86.2 | 87.3 | 87.7 | dB | schematic |
-| bias start-up | to 5% after power-down release | 0.18 | 0.18 | 0.19 | us | schematic |
+| bias start-up | every bias line to 5% after power-down release, 1 uA into ibias | 5.7 | 7.0 | 8.3 | us | schematic |
 | supply current | range B, 1.8 V, 27 C | | 46.4 | | uA | extracted |
 | detector slope | one detector, 1 MHz, 20, 50 and 100 mV | 48.1 | 95.6 | 112.7 | mV | extracted |
 | network phase error | network alone, small signal at equal amplitude, range centre | 0.012 | 0.053 | 0.098 | degrees | extracted |
 
-For the rows that must stay small (settling, errors, overshoot, phase error) min is the best
-corner's worst point and max the worst corner's, and for the others the reverse.
+For the rows that must stay small (settling, start-up, errors, overshoot, phase error) min is the
+best corner's worst point and max the worst corner's, and for the others the reverse. Bias start-up
+ends within the sequencer's 10 us hold at every corner, and the outputs settle before ready rises
+at 64 us.
 
 ## Mismatch
 
